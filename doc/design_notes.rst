@@ -1,0 +1,137 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  design failures met, their causes and fixes
+.. ----------------------------------------------------------------------------
+
+======================
+kerbstep design notes
+======================
+
+1. Failures and fixes
+=====================
+
+Each entry gives what failed, its cause and its fix, in the order met.
+
+1.1 Top level and simulation
+----------------------------
+
+Wide bridge crashed ngspice
+   One dac_bridge instance for all 256 unit lines made ngspice crash while
+   parsing. The parser does not take that many ports on one XSPICE
+   instance. The top level now has one bridge a row of 16 lines.
+
+Reference node read as 0 V
+   The array's supply read 0 V inside the converter, so no unit was ever
+   raised. ngspice reads a node named like a parameter (vref), placed late
+   in a long instance line, as that parameter's value. Inside the analog
+   core the net is called ``reference``.
+
+Start-up transient with every unit raised
+   d_cosim starts every output at 0, so the operating point had all 256
+   units raised and the reset switch open, and the first 100 ns pushed the
+   ramp to about -1.1 V. That start-up also cost most of a frame's CPU
+   time. The wrapper now sends the reset and unit lines inverted, and
+   XSPICE inverters (the a21oi decode gates, with their Liberty delays)
+   turn them back, so the operating point is the reset state.
+
+Time step tolerance moved a code
+   ngspice drops trtol to 1 for circuits with XSPICE devices. Restoring 7
+   at the default reltol (1e-3) moved a mid-scale code from 110 to 112;
+   reltol 1e-4 with trtol 1 or 7 gave 110 again. The whole-converter decks
+   use xtrtol 7 with reltol 1e-4.
+
+HSPICE mode crashed on control lines
+   Under signoff's start-up file (ngbehavior hsa) ngspice crashed on a
+   ``let`` before the first analysis, and on the second ``reset`` of the
+   whole converter. The decks run a 2 ps analysis first, and the
+   conversion decks run every frame in one transient that pauses after
+   each frame (``stop when``, ``alter``, ``resume``) instead of one run a
+   frame.
+
+Kit-cell decode too slow for every deck
+   With the 256 a21oi decode gates as kit-cell transistors, one frame ran
+   more than ten times slower than with XSPICE gates. The conversion decks
+   model the decode gates as XSPICE inverters with the kit's Liberty
+   delays and edges at the corner; the powerdown deck, where their leakage
+   counts, runs them as transistors.
+
+Library named after the first Verilog file
+   ``ngspice vlnggen`` names its shared library after the first ``.v``
+   argument and found none among ``.sv`` files, so it wrote a hidden
+   ``.so``. The Makefile links the wrapper as ``kerbstep_cosim.v`` in the
+   build folder.
+
+Isolation cells from synthesis
+   Yosys's ABC mapped plain logic onto sky130_fd_sc_hd__lpflow isolation
+   cells, which need a switched supply. They are excluded from mapping.
+
+1.2 Sampler
+-----------
+
+Plain lvt transmission gate
+   With an nfet_01v8_lvt of 3/0.15 um and a pfet_01v8_lvt of 6/0.35 um the
+   hold step spread by 6.2 mV across the input at ff, and half-size dummies
+   brought it only to 2.2 mV, because both devices' channel charge moves the
+   same way with vin. The NMOS is now a small regular device with its gate
+   bootstrapped to vin + vdda, with a small lvt PMOS and its dummy.
+
+Boost capacitor too small
+   With a 53 fF boost capacitor the spread was 0.73 mV at ff: the boost was
+   0.3 V higher at low vin, where the precharge device tops it up. The
+   capacitor is now 133 fF.
+
+Driver leakage in hold
+   Driver and bootstrap PMOS devices of 0.15 um leaked about 0.1 uA each at
+   ff, 105 C. At 0.25 um the sampler draws about 0.2 nA in hold.
+
+On-resistance read from two copies
+   Measuring on-resistance with a twin instance on a ramp read 1.8 to
+   3.1 kOhm under mismatch, because the copies lag the ramp differently. The
+   bench now steps one instance through a staircase with a 1 uA test
+   current.
+
+Pedestal under the default tolerance
+   At reltol 1e-3 the pedestal spread read 0.13 LSB against 0.02 LSB
+   converged. The sampler bench sets reltol 1e-5.
+
+1.3 Ramp array
+--------------
+
+Floating ramp drifted in the bench
+   At reltol 1e-3 (and trtol 7, since that bench has no XSPICE device) the
+   floating ramp drifted by up to 0.1 LSB, which read as a slow tail (6.5 ns
+   to settle to 0.05 LSB at tt). At reltol 1e-4 the tail is under
+   0.003 LSB, checked against 1e-5.
+
+Bench too slow with every decode gate
+   The first ramp_step bench took 12 minutes at tt, most of it in setting up
+   256 kit decode gates. Rows whose steps are measured keep a decode gate a
+   unit; the other rows share one kit inverter a row, with device loads for
+   the gates left out.
+
+Negative values in compose
+   ngspice's ``compose`` reads ``16 -15`` as 1. Negative values are written
+   in parentheses.
+
+1.4 Comparator
+--------------
+
+lvt PMOS mismatch
+   Sizing the lvt PMOS pair for offset needs 20 to 30 um2, which with a
+   plain tail cost about 1 pJ a decision. The PMOS stage now draws from a
+   precharged MIM capacitor and stops by itself.
+
+Crowbar current in the latch
+   The first latch drew 9 to 19 uA through its reset devices while the first
+   stage fell slowly. A latch with stacked inputs draws no current once
+   decided.
+
+Offset at ff, low common mode
+   At ff and vcm 0.05 V the 3-sigma offset was 15.6 mV, over the limit: the
+   PMOS stage had too little gain there and the crossover devices' mismatch
+   dominated. A 0.3 um tail switch brought it to 12.4 mV.
+
+Measurement expressions
+   ngspice's ``.meas ... param=`` expressions failed on their second
+   evaluation, and PWL values with nested parentheses did not parse. The
+   figures are computed in ``.control`` and the levels are set through
+   ``.param``.

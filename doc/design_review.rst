@@ -1,0 +1,139 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  faults found in the plan, their fixes and tests
+.. ----------------------------------------------------------------------------
+
+=======================
+kerbstep design review
+=======================
+
+1. Result
+=========
+
+The plan was reviewed before design from the specification and the plan
+alone, by reading and hand arithmetic. Each fault below was shown by a
+concrete failing case, and the plan was changed. A second review later added
+the cases C1 to C3. No limit of the specification was eased. The table gives
+each fault, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A 256-flop thermometer leaks about 4.6 uA at ff, 1.98 V, 105 C,
+       against 5 uA for the whole macro; a d_cosim controller draws no
+       current, so no bench could see it.
+     - high
+     - Row and unit thermometers (32 flops) with one a21oi decode gate a
+       unit. The powerdown deck runs the Yosys netlist as kit-cell
+       transistors and sums vdda, vddd and vref with the clock stopped.
+     - Row powerdown_current, bench powerdown.
+   * - DR2
+     - ngspice's Verilator shim sets port bits with an int shift, so a
+       269-bit output port reads wrong bits or does not compile; an input
+       between the bridge thresholds is dropped.
+     - high
+     - The cosimulated wrapper has ports of at most 16 bits (one a row of
+       units). Bridge thresholds are both at half the supply. A late
+       decision counts as the previous one (the comparator's output latch).
+     - Project row unit_map (bench unit_map walks all 256 lines through
+       the wrapper and bridges); logic_bench is not built yet (pending).
+   * - DR3
+     - done pulsed only on a changed code, so a repeated code gave no done.
+     - medium
+     - done pulses at e48 of every completed frame; a frame cut by pd or
+       rst_n gives none.
+     - Bench conversion (codes read at each frame end, repeated levels in
+       the search); logic_bench pending.
+   * - DR4
+     - Error taken as code minus position counted quantisation (0.75 LSB
+       for a perfect converter at p = 143.75), and an endpoint line on the
+       ramp node charged offset and pedestal as error.
+     - medium
+     - Error is max(0, code - p, p - code - 1) on the converter's own
+       endpoint line, through its transitions into codes 1 and 255, found
+       to 1/8 LSB.
+     - Rows convert_typical, convert, wakeup_mid, wakeup_row; tests of
+       scripts/conversion_figures.py.
+   * - DR5
+     - At ss, 1.62 V, -40 C a regular pfet never turns on below about
+       1.15 V in the sampler, and leaves no overdrive from a 1.2 V VREF or
+       in a mid-range comparator pair.
+     - high
+     - lvt pfet in the sampler, the unit drivers and the comparator's
+       input pairs; the sampler's NMOS is gate-bootstrapped.
+     - Project rows sampler_ron and sampler_acquisition; rows convert (ss)
+       and ramp_settle (ss).
+   * - DR6
+     - d_cosim samples with zero setup, so a comparator deciding late
+       passes every transistor bench.
+     - medium
+     - The comparator is captured in one flop and acted on an edge later
+       (see C1); the comparator's budget is 6.5 ns. The conversion deck
+       prints the smallest margin from a comparator output change to the
+       next rising edge.
+     - Figure conversion.compare_margin_ns; flow rows pending.
+   * - DR7
+     - A comparator pair sized for offset kicks about 21 fC into each
+       floating node; a 10 % node mismatch leaves 0.19 LSB differential,
+       and a residual that accumulates with the number of decisions puts a
+       step of DNL at every row boundary.
+     - medium
+     - C_hold is 256 units of the array's own geometry with a replica of
+       the reset switch junction and of the ramp wiring, so the two nodes
+       match. The kick is budgeted per decision.
+     - Bench comparator_kick (project figures); row dnl pending (model).
+   * - DR8
+     - A whole-converter frame costs minutes of CPU, so the planned frame
+       counts overran 30 minutes on 8 cores.
+     - medium
+     - The conversion and wake-up figures come from one transient a
+       corner; frame counts are set from the measured CPU time of a frame.
+     - CPU time of a frame and CI wall time in the README.
+   * - DR9
+     - A design at 12 mV true 3 sigma reaches a 20-sample estimate of
+       15 mV in about 6 % of seed sets at each common mode.
+     - medium
+     - The comparator is designed to 10 mV at 3 sigma.
+     - Row comparator_offset.
+   * - DR10
+     - At cap high C_hold is about 3 pF; a wide NMOS switch breaks the
+       hold leakage budget at ff.
+     - low
+     - The sampler is budgeted on the track window (source and switch
+       below 13 kOhm) and its switch is held to the leakage budget.
+     - Project rows sampler_ron and sampler_droop.
+   * - C1
+     - At ss a 0.1 LSB decision can take the whole low half, so cmp
+       changes inside the flops' setup windows. With p = 143.95 the row
+       flops miss the trip and raise a tenth row while the state and unit
+       flops take it, and the code comes out 160.
+     - high
+     - cmp is captured in one flop and every register is steered from it
+       an edge later. The next row or unit is raised speculatively, so a
+       coarse trip steps back two rows (31 LSB). Track is 12 cycles, hold
+       at e12 and the first row at e13.
+     - RTL in rtl/kerbstep_ctrl.sv; bench conversion; ramp_step takes the
+       31 LSB step-back.
+   * - C2
+     - Fixed-input benches leave the open sampler switch with almost no
+       voltage across it, so a switch leaking tens of nA at ff with 1.1 V
+       across it passes every row.
+     - medium
+     - The sampler bench samples full scale and steps vin to 0 V just
+       after the hold edge, then the reverse, and holds the change of
+       vhold over 700 ns to 0.5 LSB at every corner.
+     - Project row sampler_droop.
+   * - C3
+     - Settling budgeted to 0.25 LSB at the strobe together with
+       decisions below 0.1 LSB counted as the previous one give code 144 a
+       width of about 1.68 LSB at a row boundary.
+     - medium
+     - Coarse steps and the step-back are held to settle within 0.05 LSB
+       in the same 8 ns.
+     - Project row ramp_settle_tight (bench ramp_step).

@@ -1,0 +1,34 @@
+ramp_step_falling measurement case
+
+*------------------------------------------------------------------------------
+* ramp_step_falling.sp  step measurements, known-answer case
+*------------------------------------------------------------------------------
+
+* Case: the slowest step is the first one.
+.param tau_1  = 1n
+.param tau_2  = 0.3n
+.param tau_3  = 0.3n
+.param tau_4  = 0.3n
+.param tau_5  = 0.3n
+.param tau_6  = 0.3n
+.param tau_7  = 0.3n
+.param tau_8  = 0.3n
+.param tau_9  = 0.3n
+.param tau_10 = 0.3n
+.param tau_11 = 0.3n
+.param tau_12 = 0.3n
+.param tau_13 = 0.3n
+.param tau_14 = 0.3n
+.param cp_low  = 112f
+.param cp_high = 100f
+.param units_5 = -15
+
+.include ramp_step_synthetic.spice
+
+.control
+tran 0.01n 620n
+.endc
+
+.include ../../benches/ramp_step_measure.spice
+
+.end
