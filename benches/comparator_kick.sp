@@ -26,7 +26,7 @@ comparator_kick testbench
 vvdd   vdd_pin    0       {vdd}
 rvdd   vdd_pin    vdda    1
 vvref  vref_pin   0       {vref}
-rvref  vref_pin   vref    1
+rvref  vref_pin   reference  1
 vvdl   logic_pin  0       {vdd}
 rvdl   logic_pin  vlogic  1
 vss    vss        0       0
@@ -102,7 +102,7 @@ xarray  ramp
 + units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_b7
 + units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_b7
 + units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_b7  units_idle
-+ vref  vss  ramp_array
++ reference  vss  ramp_array
 xreset  ramp  rst  vss  reset_switch
 xwires  ramp  vhold  vss  wire_loads
 
@@ -151,13 +151,13 @@ xunit   sweep  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 .option reltol=1e-4
 
 .control
-save v(ramp) v(vhold) v(vref) v(clk) v(timed_out) i(vsweep) v(count) v(vdd_pin)
+save v(ramp) v(vhold) v(reference) v(clk) v(timed_out) i(vsweep) v(count) v(vdd_pin)
 tran 0.5n 1540n
 
 meas tran unit_current  avg i(vsweep)  from=100n to=900n
 meas tran ramp_reset    find v(ramp)   at=215n
 meas tran ramp_raised   find v(ramp)   at=255n
-meas tran vref_raised   find v(vref)   at=255n
+meas tran vref_raised   find v(reference)   at=255n
 
 meas tran idle_ramp_0   find v(ramp)   at=259.5n
 meas tran idle_hold_0   find v(vhold)  at=259.5n

@@ -11,8 +11,10 @@ vpd_wake  pd_wake_src  0  pwl(0 0
 * Measurements
 *------------------------------------------------------------------------------
 
-* One transient, paused after every frame to read its code and set the
-* next input:
+* One transient, paused after each frame's result edge (e48) and before any
+* power-down pulse, to read the code half a cycle after e48 and set the next
+* input. The pause comes a quarter cycle after the reading, so the reading
+* lies inside the data.
 *   frames 0 to 4    transition into code 1: one conversion 8.5 LSB in,
 *                    which places a 1.8 LSB window, then four halvings
 *   frames 5 to 9    transition into code 255, the same way from 247.5 LSB
@@ -31,18 +33,18 @@ let e0 = 5.5*tper
 
 let frame = 0
 while frame < 10
-  let t_read = e0 + (50*frame + 49.3)*tper
-  stop when time = $&t_read
+  let t_stop = e0 + (50*frame + 48.75)*tper
+  stop when time = $&t_stop
   let frame = frame + 1
 end
-let t_read = e0 + 558.3*tper
-stop when time = $&t_read
-let t_read = e0 + 617.3*tper
-stop when time = $&t_read
+let t_stop = e0 + 557.75*tper
+stop when time = $&t_stop
+let t_stop = e0 + 616.75*tper
+stop when time = $&t_stop
 let fixed = 0
 while fixed < 2
-  let t_read = e0 + (618 + 50*fixed + 49.3)*tper
-  stop when time = $&t_read
+  let t_stop = e0 + (618 + 50*fixed + 48.75)*tper
+  stop when time = $&t_stop
   let fixed = fixed + 1
 end
 
@@ -60,7 +62,7 @@ let level = 8.5*lsb_nominal
 let endpoint = 1
 let frame = 0
 while frame < 10
-  let t_read = e0 + (50*frame + 49.3)*tper
+  let t_read = e0 + (50*frame + 48.5)*tper
   meas tran code_search find v(code_value) at=$&t_read
   let code = floor(code_search + 0.5)
   echo trial $&endpoint $&level $&code
@@ -95,7 +97,7 @@ while frame < 10
 end
 
 * wake-up frames
-let t_read = e0 + 558.3*tper
+let t_read = e0 + 557.5*tper
 meas tran code_wake_mid find v(code_value) at=$&t_read
 let code = floor(code_wake_mid + 0.5)
 echo conversion wake_mid $&level $&code
@@ -103,7 +105,7 @@ let level = transition_1 + (143.75 - 1)*lsb
 alter vvin dc = $&level
 resume
 
-let t_read = e0 + 617.3*tper
+let t_read = e0 + 616.5*tper
 meas tran code_wake_row find v(code_value) at=$&t_read
 let code = floor(code_wake_row + 0.5)
 echo conversion wake_row $&level $&code
@@ -119,7 +121,7 @@ while fixed < 3
   let level = transition_1 + (position - 1)*lsb
   alter vvin dc = $&level
   resume
-  let t_read = e0 + (618 + 50*fixed + 49.3)*tper
+  let t_read = e0 + (618 + 50*fixed + 48.5)*tper
   meas tran code_fixed find v(code_value) at=$&t_read
   let code = floor(code_fixed + 0.5)
   echo conversion fixed $&level $&code
@@ -127,4 +129,5 @@ while fixed < 3
 end
 
 wrdata decisions.txt v(xdut.cmp) v(xdut.clk_i)
+rusage totcputime
 .endc

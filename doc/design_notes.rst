@@ -64,6 +64,11 @@ Isolation cells from synthesis
    Yosys's ABC mapped plain logic onto sky130_fd_sc_hd__lpflow isolation
    cells, which need a switched supply. They are excluded from mapping.
 
+Glitch on ready
+   In a gate-level simulation of the synthesised controller (Icarus with the
+   kit's cell models) ready pulsed for a moment in mid-frame, because it was
+   decoded from the frame counter. It is now a register.
+
 1.2 Sampler
 -----------
 
@@ -135,3 +140,12 @@ Measurement expressions
    evaluation, and PWL values with nested parentheses did not parse. The
    figures are computed in ``.control`` and the levels are set through
    ``.param``.
+
+1.5 Conversion deck
+-------------------
+
+Code read after a power-down pulse
+   The deck first read each frame's code at e49, after the power-down pulse
+   that precedes the wake-up frames had already reset the code register, and
+   a trial at the top of the range read code 0. Codes are now read half a
+   cycle after e48, before any pulse.

@@ -59,11 +59,16 @@ module kerbstep_ctrl (
   // Frame counter
   // ---------------------------------------------------------------------------
 
-  logic       awake;
   logic       busy, busy_next;
   logic [5:0] edge_count, edge_next;
 
-  assign ready = awake & (~busy | edge_count == EdgeLast);
+  // Registered, so the host never sees a glitch on it
+  always_ff @(posedge gclk or negedge arst_n) begin
+    if (!arst_n)
+      ready <= 1'b0;
+    else
+      ready <= ~busy_next | edge_next == EdgeLast;
+  end
 
   always_comb begin
     busy_next = busy;
@@ -80,11 +85,9 @@ module kerbstep_ctrl (
 
   always_ff @(posedge gclk or negedge arst_n) begin
     if (!arst_n) begin
-      awake      <= 1'b0;
       busy       <= 1'b0;
       edge_count <= '0;
     end else begin
-      awake      <= 1'b1;
       busy       <= busy_next;
       edge_count <= edge_next;
     end
