@@ -69,6 +69,17 @@ Glitch on ready
    kit's cell models) ready pulsed for a moment in mid-frame, because it was
    decoded from the frame counter. It is now a register.
 
+Kit-cell controller never finished a frame
+   In the powerdown deck the synthesised controller, as kit-cell
+   transistors, never raised done, where its gate-level Verilog finished
+   every frame. Yosys leaves no buffer tree: the gated clock drove 84
+   flops from one and2_0, and the reset 86 flops from one nor2b_1, so
+   their edges were nanoseconds long and the flops raced. The SPICE writer
+   now splits every net of more than 40 loads over clkbuf_4 buffers, one
+   a 40 loads, in place of the flow's buffering and clock tree. done then
+   rose at 1.071 us at ff, e48 as in the RTL, and the power-down current
+   after that frame read 0.58 uA instead of 0.76 uA.
+
 1.2 Sampler
 -----------
 

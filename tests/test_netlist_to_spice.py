@@ -60,3 +60,21 @@ def test_garbled_json_fails(tmp_path):
     kit = tmp_path / "kit.spice"
     kit.write_text(KIT)
     assert convert.main([str(tmp_path / "bad.json"), str(tmp_path / "out.spice"), "--kit", str(kit)]) == 1
+
+
+def test_heavy_net_is_split_over_buffers():
+    cells = {f"g{index:02d}": {"type": "demo_nand2_1", "connections": {"A": [2], "B": [3], "Y": [10 + index]}}
+             for index in range(20)}
+    heavy = {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]}},
+        "netnames": {f"y{index}": {"bits": [10 + index]} for index in range(20)}, "cells": cells},
+        "demo_nand2_1": {"ports": {"A": {"direction": "input", "bits": [1]}, "B": {"direction": "input", "bits": [1]},
+                                   "Y": {"direction": "output", "bits": [1]}}}}}
+    text = convert.convert(heavy, "top", convert.kit_ports(KIT), max_fanout=16)
+    buffers = [line for line in text.splitlines() if line.startswith("xbuffer_")]
+    assert len(buffers) == 4  # a and b, each 16 + 4 loads
+    assert all(line.split()[1] in ("a", "b") and line.endswith(convert.BUFFER) for line in buffers)
+    gates = [line.split() for line in text.splitlines() if line.startswith("xg")]
+    first = [gate[1] for gate in gates]
+    assert first.count("a_buffered_0") == 16 and first.count("a_buffered_1") == 4
+    assert "a" not in first
