@@ -58,6 +58,7 @@ corners: all
 	signoff run $(CONFIG)
 
 test:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,10 @@ kerbstep design notes
 1. Failures and fixes
 =====================
 
-Each entry gives what failed, its cause and its fix, in the order met.
+Each entry gives what failed, its cause and its fix, in the order met. The
+figures in the entries come from single development runs of the bench that
+each entry names, on the schematic, at the corner it gives (tt where none is
+given); they are not sign-off figures, which are in the README.
 
 1.1 Top level and simulation
 ----------------------------
