@@ -1,4 +1,6 @@
-/* two_cells.lib  a two-cell Liberty excerpt in the kit's format, for tests */
+/* ----------------------------------------------------------------------------
+   two_cells.lib  two-cell Liberty in the kit's format, for tests
+   ---------------------------------------------------------------------------- */
 library (two_cells) {
   time_unit : "1ns";
   cell ("demo_inv") {
