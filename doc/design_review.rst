@@ -94,14 +94,14 @@ each fault, its severity, the fix and the test or run that covers it.
      - medium
      - The conversion and wake-up figures come from one transient a
        corner; frame counts are set from the measured CPU time of a frame.
-     - CPU time of a frame and CI wall time in the README. The first full
-       run took 49.7 minutes, over the 30-minute aim (pending ci_time).
+     - CPU time of a frame and CI wall time in the README. The last full
+       run took 43.9 minutes, over the 30-minute aim (pending ci_time).
    * - DR9
      - A design at 12 mV true 3 sigma reaches a 20-sample estimate of
        15 mV in about 6 % of seed sets at each common mode.
      - medium
      - The comparator is designed to 10 mV at 3 sigma.
-     - Row comparator_offset. The first full run gave 5.8 to 12.4 mV, so
+     - Row comparator_offset. The last full run gave 5.8 to 12.4 mV, so
        the 10 mV target is still missed at vcm 1.1 V and at ff, vcm 0.05 V
        (pending comparator_offset_margin).
    * - DR10

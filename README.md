@@ -90,8 +90,10 @@ Run A is the sign-off run of `.ci/run` on a clean clone of commit 87b1707
 controller's clock and reset nets were buffered (design notes, section
 1.1); in run A the kit-cell controller never finished its frame, and read
 0.76 uA. With the clock running and pd high, run B reads 4.46 uA, most of it
-the clock buffers on vddd. Results are the worst over the corners that each
-row names.
+the clock buffers on vddd. Run C, `.ci/run` on a clean clone of commit
+a83812c, gave the same figures as run A for every row but the power-down
+current, where it gave run B's 0.58 uA. Results are the worst over the
+corners that each row names.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
@@ -166,9 +168,9 @@ deck, 382 s for two frames). The frame counts of the decks were set from
 that cost.
 
 Run A, the whole of `.ci/run` on a clean clone with an empty HOME, took
-49.7 minutes of wall time on 8 cores (256 CPU minutes). That is over the
-30 minutes that CI aims at, so it stands in `signoff/pending` (key
-`ci_time`). The four whole-converter decks (conversion at tt, ss and ff, and
+49.7 minutes of wall time on 8 cores (256 CPU minutes), and run C took
+43.9 minutes (237 CPU minutes). That is over the 30 minutes that CI aims
+at, so it stands in `signoff/pending` (key `ci_time`). The four whole-converter decks (conversion at tt, ss and ff, and
 fast_conversion) run side by side for 32 to 34 minutes, and the planted fault
 on the unit map adds 11 minutes after them.
 
