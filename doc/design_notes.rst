@@ -38,9 +38,11 @@ Start-up transient with every unit raised
 
 Time step tolerance moved a code
    ngspice drops trtol to 1 for circuits with XSPICE devices. Restoring 7
-   at the default reltol (1e-3) moved a mid-scale code from 110 to 112;
-   reltol 1e-4 with trtol 1 or 7 gave 110 again. The whole-converter decks
-   use xtrtol 7 with reltol 1e-4.
+   at the default reltol (1e-3) moved a mid-scale code from 110 to 112 in a
+   one-frame run at tt; reltol 1e-4 with trtol 1 or 7, and the defaults
+   (reltol 1e-3, trtol 1), all gave 110. The whole-converter decks keep
+   ngspice's defaults, with a 2 ns largest step, which was the fastest of
+   those that agreed.
 
 HSPICE mode crashed on control lines
    Under signoff's start-up file (ngbehavior hsa) ngspice crashed on a
@@ -163,3 +165,8 @@ Code read after a power-down pulse
    that precedes the wake-up frames had already reset the code register, and
    a trial at the top of the range read code 0. Codes are now read half a
    cycle after e48, before any pulse.
+
+Code read outside the data
+   A reading taken exactly at the pause time found no data after it, so
+   each ``meas`` failed and kept its old value, and the search stalled on
+   its first level. The pause now comes a quarter cycle after the reading.
