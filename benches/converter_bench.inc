@@ -5,11 +5,16 @@
 .include $ROOT/spice/kerbstep.spice
 
 .param tedge=0.2n
+
+* KLU factors the large matrix faster. Device bypass would save more, but it
+* moves the top endpoint at ff (design notes, 1.1).
+.option klu
 .param t_release={2*tper}
 .param t_first={5.5*tper}
 .param t_frame={50*tper}
 .param vin_0=0.3
 .csparam tper={tper}
+.csparam supply={vdd}
 
 
 *------------------------------------------------------------------------------
@@ -33,7 +38,9 @@ vhost   vhost      0  {vdd}
 * Rising edges at (k + 1/2) tper. pd falls between edges, so the first frame
 * starts at the fourth edge after release, at t_first.
 vclk    clk_src    0  pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
-vpd     pd_src     0  pwl(0 {vdd} {t_release} {vdd} {t_release+tedge} 0)
+* pd rises just after the start: the cosimulated controller's registers
+* take their reset values on that edge, where silicon takes them from the level.
+vpd     pd_src     0  pwl(0 0 {tper/4} 0 {tper/4+tedge} {vdd} {t_release} {vdd} {t_release+tedge} 0)
 vrst    rst_src    0  {vdd}
 vstart  start_src  0  {vdd}
 

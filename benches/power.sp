@@ -6,7 +6,6 @@ power testbench
 
 .param vref=1.2
 .param tper=20n
-.csparam supply={vdd}
 .csparam reference={vref}
 
 .include $ROOT/benches/converter_bench.inc

@@ -99,8 +99,13 @@ meas tran vdda_clocked avg i(vvdda) from=$&clocked_from to=$&clocked_to
 meas tran vddd_clocked avg i(vvddd) from=$&clocked_from to=$&clocked_to
 meas tran vref_clocked avg i(vvref) from=$&clocked_from to=$&clocked_to
 
-let supply_ua = -(vdda_stopped + vddd_stopped + vref_stopped)*1e6
+* The row takes the larger: a host may stop the clock or leave it running.
+let supply_stopped_ua = -(vdda_stopped + vddd_stopped + vref_stopped)*1e6
 let supply_clocked_ua = -(vdda_clocked + vddd_clocked + vref_clocked)*1e6
+let supply_ua = supply_stopped_ua
+if supply_clocked_ua > supply_stopped_ua
+  let supply_ua = supply_clocked_ua
+end
 let vddd_ua = -vddd_stopped*1e6
-print supply_ua supply_clocked_ua vddd_ua
+print supply_ua supply_stopped_ua supply_clocked_ua vddd_ua
 .endc

@@ -85,6 +85,41 @@ Kit-cell controller never finished a frame
    rose at 1.071 us at ff, e48 as in the RTL, and the power-down current
    after that frame read 0.58 uA instead of 0.76 uA.
 
+Liberty corner picked from the supply
+   The bridges and XSPICE gates took their Liberty corner from the supply
+   alone, so a fast process at 1.62 V ran with slow-corner delays. The
+   corner now follows the process (read from the kit's threshold shifts),
+   then the nearest temperature of that process, then its nearest supply,
+   among every sky130_fd_sc_hd Liberty file. numparam cannot read the
+   temperature, so the generated file carries a start-up control block that
+   sets it from the simulator's own with ``alterparam`` and reads the circuit
+   again before any analysis.
+
+Power-down current with the clock running
+   With pd high and the clock left running, the powerdown deck read 4.46 uA
+   at ff, most of it the macro's clock buffers on vddd, against 0.58 uA with
+   the clock stopped. An and2b gate now stops the clock at the macro's clock
+   input, ahead of every buffer; the clock enters on B, which switches no
+   inner node while A_N is high. ``signoff sim signoff/kerbstep.toml
+   powerdown --corner ff`` (schematic) then read 0.574 uA stopped and
+   0.565 uA running, and the row takes the larger.
+
+Wake-up two cycles early in cosimulation
+   With the clock stopped in power-down, the cosimulated controller began
+   its first frame at the second edge after release instead of the fourth.
+   Verilator's registers take their reset values on an edge of the reset or
+   of the clock, and with pd high from time zero and no clock they saw
+   neither, so the synchroniser started cleared. The benches now raise pd a
+   quarter cycle after the start. Silicon takes the reset from its level.
+
+Device bypass moved the top endpoint
+   ngspice's device bypass (``.option bypass=1``) cut the fifteen-frame
+   conversion deck from 539 s to 328 s at tt with the same codes, but at ff
+   the transition into code 255 moved from 1.1388 V to 1.1373 V (0.33 LSB),
+   a trial code changed at ss, and the power-down current read 6 % high
+   with 36 nA of false vref current. Bypass was dropped. KLU alone gave
+   exactly the codes and levels of the default solver at ss and ff.
+
 1.2 Sampler
 -----------
 
@@ -170,3 +205,66 @@ Code read outside the data
    A reading taken exactly at the pause time found no data after it, so
    each ``meas`` failed and kept its old value, and the search stalled on
    its first level. The pause now comes a quarter cycle after the reading.
+
+CPU time of the endpoint search
+   The fifteen-frame deck took 539 s at tt with little else running.
+   ``rusage all`` showed about 4,200 time points a frame with five Newton
+   iterations each, most of them within a nanosecond of a clock edge, and
+   device evaluation took 66 % of the time. Ten of the frames placed the
+   two endpoints by bisection. Each endpoint is now placed from the ramp
+   minus the hold node just before its deciding strobe, which crosses zero
+   at the transition, and closed by trials that step from that estimate.
+   The table below compares the two searches, each from one run of
+   ``signoff sim signoff/kerbstep.toml conversion --corner C`` on the
+   schematic; levels are in mV and the new deck also has the clock gate
+   and the Liberty corner of this section's other entries.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bisection, into 1
+        - Into 255
+        - LSB
+        - Placed, into 1
+        - Into 255
+        - LSB
+        - Trials
+      * - tt
+        - 4.203
+        - 1146.96
+        - 4.4981
+        - 4.143
+        - 1146.33
+        - 4.4968
+        - 8
+      * - ss
+        - 4.203
+        - 1152.61
+        - 4.5213
+        - 4.321
+        - 1153.39
+        - 4.5239
+        - 6
+      * - ff
+        - 3.702
+        - 1138.75
+        - 4.4686
+        - 3.739
+        - 1138.48
+        - 4.4675
+        - 6
+
+   The brackets of the two searches overlap but for code 255 at ss, where
+   1.15286 V gave 255 after the bisection's frames and 1.15314 V gave 254
+   after the new ones, so the transition itself moves by about 0.06 LSB with
+   the frames before it. The estimates lay within 0.06 LSB of the closed
+   brackets but at tt for code 255 (0.17 LSB), where two more trials were
+   needed. The deck now runs 11 to 13 frames instead of 15.
+
+Bracket refused for rounding
+   The first run of the new search at ff closed the bracket of code 255 at
+   exactly 1/8 of the nominal LSB. The post script reads the levels as
+   printed, to six digits, and found the bracket 0.125 LSB wide, just over
+   1/8 of the measured LSB. The search now closes at 0.9/8 of the nominal
+   LSB.

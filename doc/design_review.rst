@@ -12,8 +12,11 @@ kerbstep design review
 The plan was reviewed before design from the specification and the plan
 alone, by reading and hand arithmetic. Each fault below was shown by a
 concrete failing case, and the plan was changed. A second review later added
-the cases C1 to C3. No limit of the specification was eased. The table gives
-each fault, its severity, the fix and the test or run that covers it.
+the cases C1 to C3, and a review of the first cut and of the plan for the
+drawn array and the model added R1 to R9. No limit of the specification was
+eased. The table gives each fault, its severity, the fix and the test or run
+that covers it. R6 and R9 concern the behavioural model, which is not built
+yet, so they stand open in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +143,82 @@ each fault, its severity, the fix and the test or run that covers it.
      - Coarse steps and the step-back are held to settle within 0.05 LSB
        in the same 8 ns.
      - Project row ramp_settle_tight (bench ramp_step).
+   * - R1
+     - The power-down figure was taken with the clock stopped (0.58 uA at
+       ff); with the clock left running for a 4-cycle wake-up it read
+       4.46 uA, against 5 uA, and no row held it.
+     - medium
+     - The clock is stopped at the macro's clock input, ahead of every
+       buffer, while pd is high. The powerdown deck prints both currents
+       and the row takes the larger.
+     - Row powerdown_current (bench powerdown, figures supply_stopped_ua
+       and supply_clocked_ua).
+   * - R2
+     - The bridges' Liberty corner was picked from the supply alone, so ff
+       at 1.62 V ran with ss delays and ss at 1.98 V with ff delays.
+     - low
+     - The corner follows the process, the temperature and the supply,
+       among every Liberty file of the kit.
+     - Tests of scripts/liberty_timing.py, which run ngspice on the
+       generated file at eight crossings of process, temperature and
+       supply; crossing runs in doc/crossings.rst.
+   * - R3
+     - pd and rst_n cleared the code register, while the port table said
+       that the code is held until the next done.
+     - low
+     - The code is held through power-down and cleared by rst_n only, as
+       the README's port table states.
+     - Project row code_held (bench conversion reads the code during and
+       after both power-down pulses); logic_bench is not built yet
+       (pending).
+   * - R4
+     - The conversion deck ran 15 frames a corner, about 15 minutes
+       alone, before the extracted array and the model's benches were
+       added.
+     - medium
+     - The endpoints are placed from the ramp minus the hold node at their
+       deciding strobes, so the deck runs 11 frames; KLU factors the
+       matrix; faults run on short benches.
+     - CPU table and CI wall time in the README.
+   * - R5
+     - .ci/run ran the drawn array's configuration only after the
+       converter's, adding DRC, LVS, extraction and three settling runs to
+       the tail.
+     - high
+     - Both configurations start side by side, the array's on two cores.
+     - .ci/run; CI wall time in the README.
+   * - R6
+     - The kit draws mismatch in netlist order, so a comparator deck and
+       the whole converter at one seed are different chips, and a model
+       check with mismatch fails on most seed sets.
+     - high
+     - The locked model_agreement row runs at nominal; a project row with
+       one mismatch sample takes its parameters from the same netlist.
+     - Open: the model and model_check are not built yet (pending model).
+   * - R7
+     - Capacitance-only extraction merges the VREF decoupling and the
+       drivers into one node, so a bench misses the rail resistance that
+       delays the 31 LSB step-back's recovery.
+     - medium
+     - Rails sized and the decoupling placed by hand calculation; the
+       estimated rail resistance is simulated between decoupling and
+       drivers.
+     - Bench ramp_step on the extracted array (rows ramp_settle,
+       ramp_settle_tight and ramp_strobe_error).
+   * - R8
+     - Bottom-plate wires of the far rows passing under the metal 4
+       straps add up to 1.2 fF to each unit in row order, 3.6 LSB in all.
+     - high
+     - No bottom-plate wire runs under ramp metal other than its own
+       unit's plate, or it is shielded there by VSS metal.
+     - Project rows unit_deviation and unit_weight_inl (bench
+       unit_weights on the extracted array); rows wakeup_mid and
+       wakeup_row on the extracted array.
+   * - R9
+     - Three common-mode points miss the handover between the
+       comparator's input pairs, about 1.1 LSB of INL error near code 210
+       at ss.
+     - medium
+     - Offset at seven common modes with shape-preserving interpolation;
+       model_check inputs near 0.35 V and 0.9 V.
+     - Open: the model is not built yet (pending model).

@@ -222,16 +222,21 @@ module kerbstep_ctrl (
       smp     <= 1'b0;
       rst     <= 1'b1;
       comp_en <= 1'b0;
-      code    <= '0;
       done    <= 1'b0;
     end else begin
       smp     <= busy_next && edge_next < EdgeHold;
       rst     <= !(busy_next && edge_next >= EdgeHold && edge_next < EdgeResult);
       comp_en <= searching_next;
       done    <= busy_next && edge_next == EdgeResult;
-      if (busy_next && edge_next == EdgeResult)
-        code <= result_next;
     end
+  end
+
+  // The last result stays readable through power-down; only rst_n clears it
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n)
+      code <= '0;
+    else if (busy_next && edge_next == EdgeResult)
+      code <= result_next;
   end
 
   // ---------------------------------------------------------------------------

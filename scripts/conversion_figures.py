@@ -7,7 +7,9 @@
 The endpoint line passes through the converter's own transitions into code 1
 and code 255. An input's position p is in LSB on that line, so the transition
 into code k lies at p = k. The error of a conversion is the distance of p
-outside its code's bin, max(0, code - p, p - code - 1)."""
+outside its code's bin, max(0, code - p, p - code - 1). The deck also prints
+its first estimate of each endpoint, and the code it read during and after
+each power-down pulse with the code that must be held there."""
 
 import math
 import os
@@ -18,7 +20,12 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIAL = re.compile(rf"^trial\s+(\d+)\s+({NUMBER})\s+({NUMBER})\s*$")
 CONVERSION = re.compile(rf"^conversion\s+(\w+)\s+({NUMBER})\s+({NUMBER})\s*$")
+ESTIMATE = re.compile(rf"^estimate\s+(\d+)\s+({NUMBER})\s*$")
+HELD = re.compile(rf"^held\s+({NUMBER})\s+({NUMBER})\s*$")
 BRACKET_LSB = 1 / 8
+
+# two reads, in and after each of the two power-down pulses
+HELD_READS = 4
 
 
 class FigureError(Exception):
@@ -59,7 +66,7 @@ class EndpointLine:
 
 def parse_log(text):
     trials = {1: [], 255: []}
-    conversions = {}
+    conversions, estimates, held = {}, {}, []
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("trial"):
@@ -72,7 +79,17 @@ def parse_log(text):
             if not match:
                 raise FigureError(f"unreadable conversion line: {line!r}")
             conversions.setdefault(match[1], []).append((float(match[2]), round(float(match[3]))))
-    return trials, conversions
+        elif line.startswith("estimate"):
+            match = ESTIMATE.match(line)
+            if not match or int(match[1]) not in trials or int(match[1]) in estimates:
+                raise FigureError(f"unreadable or repeated estimate line: {line!r}")
+            estimates[int(match[1])] = float(match[2])
+        elif line.startswith("held"):
+            match = HELD.match(line)
+            if not match:
+                raise FigureError(f"unreadable held line: {line!r}")
+            held.append((round(float(match[1])), round(float(match[2]))))
+    return trials, conversions, estimates, held
 
 
 def crossings(times, values, threshold, rising=None):
@@ -116,7 +133,7 @@ def compare_margin(times, comparator, clock, threshold):
 
 
 def figures(log_text, decisions_text, vdd):
-    trials, conversions = parse_log(log_text)
+    trials, conversions, estimates, held = parse_log(log_text)
     line = EndpointLine(trials[1], trials[255])
     for kind in ("fixed", "wake_mid", "wake_row"):
         if kind not in conversions:
@@ -124,6 +141,10 @@ def figures(log_text, decisions_text, vdd):
     for kind in ("wake_mid", "wake_row"):
         if len(conversions[kind]) != 1:
             raise FigureError(f"{len(conversions[kind])} {kind} conversions in the log, not 1")
+    if sorted(estimates) != [1, 255]:
+        raise FigureError("the log does not hold one estimate of each endpoint")
+    if len(held) != HELD_READS:
+        raise FigureError(f"{len(held)} reads of the held code in the log, not {HELD_READS}")
 
     def worst(kind):
         return max(error_lsb(code, line.position(level)) for level, code in conversions[kind])
@@ -134,9 +155,13 @@ def figures(log_text, decisions_text, vdd):
         "wake_mid_error_lsb": worst("wake_mid"),
         "wake_row_error_lsb": worst("wake_row"),
         "compare_margin_ns": compare_margin(times, comparator, clock, vdd / 2) * 1e9,
+        "pd_code_changes": sum(expected != read for expected, read in held),
         "lsb_mv": line.lsb * 1e3,
         "transition_1_mv": line.t1 * 1e3,
         "transition_255_mv": line.t255 * 1e3,
+        "estimate_1_error_lsb": (estimates[1] - line.t1) / line.lsb,
+        "estimate_255_error_lsb": (estimates[255] - line.t255) / line.lsb,
+        "endpoint_trials": len(trials[1]) + len(trials[255]),
         "fixed_conversions": len(conversions["fixed"]),
     }
 

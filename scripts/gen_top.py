@@ -116,8 +116,12 @@ def macro(name, controller):
     ports = "vin vref vdda vddd vss clk rst_n pd start"
     codes = " ".join(f"code_{bit}" for bit in range(8))
     lines = ruled(f"Macro {name}")
-    lines += [f".subckt {name} {ports}", f"+ {codes} done ready", "", "* clock root",
-              "xclk_buf    clk  vss  vss  vddd  vddd  clk_i  sky130_fd_sc_hd__clkbuf_4", ""]
+    lines += [f".subckt {name} {ports}", f"+ {codes} done ready", "",
+              "* Clock root. The clock is stopped here in power-down, ahead of every buffer,",
+              "* so that a host that leaves it running sees only leakage; the clock enters",
+              "* on B, which switches no inner node of the gate while A_N is high.",
+              "xclk_gate   pd     clk  vss  vss  vddd  vddd  clk_g  sky130_fd_sc_hd__and2b_1",
+              "xclk_buf    clk_g  vss  vss  vddd  vddd  clk_i  sky130_fd_sc_hd__clkbuf_4", ""]
     if controller == "cosim":
         lines += wrap(["xcontrol clk_i rst_n pd start cmp smp_d rst_d comp_en_d", codes, "done ready",
                        *unit_lines("u_b_"), "kerbstep_control"])

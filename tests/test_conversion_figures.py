@@ -33,10 +33,13 @@ def bisect_trials(code, low, high, converter=ideal_code, halvings=7):
     return trials
 
 
-def log_for(converter=ideal_code, fixed=(3.5, 143.75, 250.5), wake=(127.5, 143.75)):
+def log_for(converter=ideal_code, fixed=(3.5, 143.75, 250.5), wake=(127.5, 143.75),
+            estimates=(OFFSET, OFFSET + 254 * LSB), held=((255, 255), (255, 255), (127, 127), (127, 127))):
     lines = []
     for code, low, high in ((1, -4 * LSB, 6 * LSB), (255, 249 * LSB, 261 * LSB)):
         lines += [f"trial {code} {level:.9e} {result}" for level, result in bisect_trials(code, low, high, converter)]
+    lines += [f"estimate 1 {estimates[0]:.9e}", f"estimate 255 {estimates[1]:.9e}"]
+    lines += [f"held {expected} {read}" for expected, read in held]
 
     def level(position):
         return OFFSET + (position - 1) * LSB
@@ -162,6 +165,46 @@ def test_compare_margin_takes_the_smallest(changes):
 def test_compare_margin_needs_a_change():
     with pytest.raises(figures.FigureError):
         figures.figures(log_for(), decisions_for([]), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Endpoint estimates and the held code
+# ------------------------------------------------------------------------------
+
+def test_estimate_errors_in_lsb_with_their_sign():
+    estimates = (OFFSET + 0.25 * LSB, OFFSET + 253.5 * LSB)
+    values = figures.figures(log_for(estimates=estimates), decisions_for([22.0]), 1.8)
+    assert values["estimate_1_error_lsb"] == pytest.approx(0.25, abs=0.07)
+    assert values["estimate_255_error_lsb"] == pytest.approx(-0.5, abs=0.07)
+
+
+@pytest.mark.parametrize("held", [((255, 255), (255, 254), (127, 127), (127, 127)),
+                                  ((255, 0), (255, 255), (127, 127), (127, 127))])
+def test_a_code_lost_in_power_down_is_counted(held):
+    values = figures.figures(log_for(held=held), decisions_for([22.0]), 1.8)
+    assert values["pd_code_changes"] == 1
+
+
+def test_held_code_kept_counts_nothing():
+    assert figures.figures(log_for(), decisions_for([22.0]), 1.8)["pd_code_changes"] == 0
+
+
+def test_missing_held_reads_fail():
+    with pytest.raises(figures.FigureError):
+        figures.figures(log_for(held=((255, 255), (127, 127))), decisions_for([22.0]), 1.8)
+
+
+def test_missing_or_repeated_estimate_fails():
+    text = "\n".join(line for line in log_for().splitlines() if not line.startswith("estimate 255"))
+    with pytest.raises(figures.FigureError):
+        figures.figures(text, decisions_for([22.0]), 1.8)
+    with pytest.raises(figures.FigureError):
+        figures.parse_log("estimate 1 1e-3\nestimate 1 2e-3\n")
+
+
+def test_garbled_held_line_fails():
+    with pytest.raises(figures.FigureError):
+        figures.parse_log("held 255 x\n")
 
 
 # ------------------------------------------------------------------------------

@@ -45,7 +45,7 @@ The macro's ports are listed in the table below.
 | rst_n | in | Asynchronous reset, active low |
 | pd | in | Power-down, asynchronous, active high |
 | start | in | Starts a frame at the next rising edge while ready is high; held high, frames run back to back |
-| code[7:0] | out | Result, held until the next done |
+| code[7:0] | out | Result of the last completed frame, loaded at e48; held through power-down until the next done, and cleared to 0 by rst_n only |
 | done | out | One-cycle pulse at e48 of every completed frame |
 | ready | out | Registered; high when a start at the next edge begins a frame |
 
@@ -64,10 +64,12 @@ controller raises the next row or unit before it knows the last decision.
 | e48 | Result | code loaded, done pulses, units return to VSS and the reset switch closes |
 
 pd and rst_n put the analog blocks in the same reset state at once and stop
-the controller's clock. pd is released through a two-flop synchroniser: ready
-rises at the third rising edge after release, and a start held high is taken
-at the fourth, which is e0 of the first frame. A frame cut short by pd or
-rst_n gives no done.
+the controller's clock. While pd is high the clock is also stopped at the
+macro's clock input, ahead of every buffer, so the host may leave it running
+and the macro still draws only leakage. pd is released through a two-flop
+synchroniser: ready rises at the third rising edge after release, and a start
+held high is taken at the fourth, which is e0 of the first frame. A frame cut
+short by pd or rst_n gives no done.
 
 In the whole-converter benches the controller runs in ngspice through d_cosim
 with Verilator. Its output flops, the a21oi decode gate of every unit line and
