@@ -291,6 +291,12 @@ xarray ramp
 + reference vss
 + ramp_array
 
+* The blocks' own files, for a configuration that does not list them as
+* cells; where they are listed, the listed views replace these.
+.include $ROOT/spice/reset_switch.spice
+.include $ROOT/spice/sampler.spice
+.include $ROOT/spice/comparator.spice
+
 xreset       ramp  rst  vss  reset_switch
 
 .include $ROOT/spice/wire_loads.spice

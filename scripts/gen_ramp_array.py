@@ -10,7 +10,13 @@ import sys
 ROWS = 16
 UNITS_PER_ROW = 16
 
-DECAP_COUNT = 8
+# as drawn by layout/ramp_array.tcl
+DECAP_FINGERS = 32
+DECAP_WIDTH = 20
+DECAP_LENGTH = 5
+DUMMY_COUNT = 2 * (ROWS + UNITS_PER_ROW) + 4
+FEED_WIDTH = 0.5
+FEED_LENGTH = 3.0
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "spice" / "ramp_array.spice"
@@ -26,16 +32,31 @@ def junctions(width):
     """Single-finger source and drain areas and perimeters, in um."""
     area = round(width * 0.29, 4)
     perimeter = round(2 * (width + 0.29), 4)
-    return f"ad={area:<7g} as={area:<7g} pd={perimeter:<6g} ps={perimeter:g}"
+    return area, perimeter
 
 
-def mosfet(name, drain, gate, source, body, model, width, length):
-    return (f"{name:<11} {drain:<10} {gate:<9} {source:<5} {body:<5} "
-            f"{model:<28} w={width:<5g} l={length:<5g} {junctions(width)}")
+def finger_junctions(width, fingers):
+    """Each terminal's share of a multi-finger device's 0.29 um stripes."""
+    stripes = fingers + 1
+    area = round(stripes * 0.29 * width / (2 * fingers), 4)
+    perimeter = round((stripes * 2 * 0.29 + 2 * width) / (2 * fingers), 4)
+    return area, perimeter
+
+
+def mosfet(name, drain, gate, source, body, model, width, length, sizes=None):
+    area, perimeter = sizes or junctions(width)
+    return (f"{name:<11} {drain:<10} {gate:<9} {source:<10} {body:<10} "
+            f"{model:<28} w={width:<5g} l={length:<5g} "
+            f"ad={area:<7g} as={area:<7g} pd={perimeter:<6g} ps={perimeter:g}")
+
+
+def resistor(name, end, other, model, width, length):
+    return (f"{name:<11} {end:<10} {other:<10} {'':<9} {'':<10} "
+            f"{model:<28} w={width:<5g} l={length:g}")
 
 
 def capacitor(name, top, bottom, width, length):
-    return (f"{name:<11} {top:<10} {bottom:<9} {'':<5} {'':<5} "
+    return (f"{name:<11} {top:<10} {bottom:<9} {'':<10} {'':<10} "
             f"{'sky130_fd_pr__cap_mim_m3_1':<28} w={width:<5g} l={length:g}")
 
 
@@ -58,13 +79,25 @@ UNIT_NOTES = """\
 * so a raised unit settles with a time constant near 0.3 ns at cap high.
 * Pull-down nfet_01v8 0.42/0.15, the smallest device, about 2.6 kOhm at ss.
 * Both stay minimal, so each u_b line carries about 2 fF of gate.
+* The pull-ups draw from vref_drive, the driver row's rails behind the feeds.
 """
 
 DECAP_NOTES = """\
-* MOS capacitors 80 x 5 um, 8 of them, about 25 pF in inversion. A 16-unit
-* step draws up to 0.2 pC from VREF and a 31-unit step-back about 0.35 pC, so
-* VREF dips by at most 14 mV before its feed restores it. Channels of 5 um keep
-* the series resistance near 5 Ohm.
+* MOS capacitor of 32 fingers 20 x 5 um, 3200 um2 of gate, about 25 pF in
+* inversion. A 16-unit step draws up to 0.2 pC from VREF and a 31-unit
+* step-back about 0.35 pC, so VREF dips by at most 14 mV before its feed
+* restores it. Channels of 5 um keep the series resistance near 5 Ohm.
+* Gates on the port vref; sources and drains on their own bus, vss_decap.
+"""
+
+FEED_NOTES = """\
+* Metal 2 segments drawn with the kit's resistor marker, one at each end of
+* the driver row, so that the capacitance-only extraction keeps the
+* resistance between the decoupling and the drivers (design notes, rails).
+"""
+
+DUMMY_NOTES = """\
+* Ring of dummy units with both plates on VSS; shorted, so LVS drops them.
 """
 
 
@@ -82,7 +115,7 @@ def unit_lines(index):
     gate = f"u_b_{index}"
     return [
         capacitor(f"xcap_{index}", "ramp", bottom, 2, 2),
-        mosfet(f"xup_{index}", bottom, gate, "vref", "vref",
+        mosfet(f"xup_{index}", bottom, gate, "vref_drive", "vref_drive",
                "sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35),
         mosfet(f"xdown_{index}", bottom, gate, "vss", "vss",
                "sky130_fd_pr__nfet_01v8", 0.42, 0.15),
@@ -93,9 +126,19 @@ def netlist():
     parts = [HEADER, ports(), ""]
 
     parts += [RULE, "* VREF decoupling", RULE, "", DECAP_NOTES.rstrip()]
-    for index in range(DECAP_COUNT):
-        parts.append(mosfet(f"xdecap_{index}", "vss", "vref", "vss", "vss",
-                            "sky130_fd_pr__nfet_01v8", 80, 5))
+    sizes = finger_junctions(DECAP_WIDTH, DECAP_FINGERS)
+    for index in range(DECAP_FINGERS):
+        parts.append(mosfet(f"xdecap_{index}", "vss_decap", "vref", "vss_decap", "vss",
+                            "sky130_fd_pr__nfet_01v8", DECAP_WIDTH, DECAP_LENGTH, sizes))
+    parts.append("")
+
+    parts += [RULE, "* Rail feeds", RULE, "", FEED_NOTES.rstrip()]
+    for side in ("west", "east"):
+        parts.append(resistor(f"rvref_{side}", "vref", "vref_drive",
+                              "sky130_fd_pr__res_generic_m2", FEED_WIDTH, FEED_LENGTH))
+    for side in ("west", "east"):
+        parts.append(resistor(f"rvss_{side}", "vss_decap", "vss",
+                              "sky130_fd_pr__res_generic_m2", FEED_WIDTH, FEED_LENGTH))
     parts.append("")
 
     parts += [RULE, "* Units", RULE, "", UNIT_NOTES.rstrip(), ""]
@@ -104,6 +147,11 @@ def netlist():
         for unit in range(UNITS_PER_ROW):
             parts += unit_lines(row * UNITS_PER_ROW + unit)
         parts.append("")
+
+    parts += [RULE, "* Dummy ring", RULE, "", DUMMY_NOTES.rstrip()]
+    for index in range(DUMMY_COUNT):
+        parts.append(capacitor(f"xdummy_{index}", "vss", "vss", 2, 2))
+    parts.append("")
 
     parts.append(".ends ramp_array")
     text = "\n".join(parts)
