@@ -12,7 +12,12 @@ RTL      := rtl/kerbstep_ctrl.sv rtl/kerbstep_clock_gate.sv
 COSIM    := build/cosim/kerbstep_cosim.so
 GATES    := build/synth/kerbstep_ctrl_gates.spice
 
-.PHONY: all cosim synth generated sim corners test layout drc lvs pex model-check ramp-hist flow clean
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ARRAY    := signoff/ramp_array.toml
+GDS      := build/layout/ramp_array.gds
+PLOT     := doc/ramp_array_layout.png
+
+.PHONY: all cosim synth generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
 all: cosim synth
 
@@ -62,11 +67,35 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Drawn array
 # ------------------------------------------------------------------------------
 
-layout drc lvs pex:
-	@echo "make $@: the drawn array is not built yet (signoff/pending: layout)"; exit 1
+# Magic writes the GDS afresh on every call, so that a patched script (a
+# planted fault) is always redrawn.
+layout:
+	rm -f $(GDS) && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ramp_array.tcl < /dev/null \
+	    > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -f $(GDS) || { tail -20 build/layout/magic.log; echo "magic wrote no $(GDS)"; exit 1; }
+
+drc: layout
+	signoff run $(ARRAY) --only drc
+
+lvs: layout
+	signoff run $(ARRAY) --only lvs
+
+pex: layout
+	signoff extract $(ARRAY) ramp_array
+
+plots: $(PLOT)
+
+$(PLOT): layout/ramp_array.tcl scripts/plot_layout.py
+	$(MAKE) layout
+	$(PYTHON) scripts/plot_layout.py $(GDS) $@
+
+# ------------------------------------------------------------------------------
+# Parts not built yet
+# ------------------------------------------------------------------------------
 
 model-check:
 	@echo "make model-check: the behavioural model is not built yet (signoff/pending: model)"; exit 1

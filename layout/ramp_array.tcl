@@ -113,11 +113,10 @@ set decap     [device sky130::sky130_fd_pr__nfet_01v8 w 20 l 5 nf 32 guard 1 top
 # Cap contact geometry (generator): top plate on metal 4 at x < 0.075, bottom
 # plate metal 3 from -1.93 to 1.93, its own metal 4 contact at 1.43 to 1.91.
 
-# unit: top plate linked east to its strap; bottom plate tab and via2 at the
-# same place in every unit, so each unit sees the same top-plate wiring
+# unit: bottom plate tab and via2 at the same place in every unit; its top
+# plate is linked to the strap where the unit is placed
 load ramp_unit
 place $cap_cell 0 0
-rect m4   0.075 -0.4  0.40  0.4
 rect via2 1.05 -0.14  1.33  0.14
 rect m2   1.005 -0.14 1.375 0.14
 
@@ -210,6 +209,7 @@ for {set r -1} {$r <= $rows} {incr r} {
             place ramp_dummy_strap $x $y
         } else {
             place ramp_unit $x $y
+            rect m4 [expr {$x + 0.075}] [expr {$y - 0.4}] [expr {$x + $strap_west}] [expr {$y + 0.4}]
         }
     }
 }
