@@ -51,9 +51,9 @@ set bar_bottom     -7.0
 set bar_top        -6.0
 
 # supply spines at the ends of the driver row, and the marked feeds
-set vref_spine_w   {-3.0 -2.4}
+set vref_spine_w   {-3.4 -2.4}
 set vss_spine_w    {-5.0 -4.0}
-set vref_spine_e   {172.3 172.9}
+set vref_spine_e   {172.3 173.3}
 set vss_spine_e    {174.2 175.2}
 set feed_length     3.0
 set feed_width      0.5
@@ -407,10 +407,10 @@ foreach spine [list $vref_spine_w $vref_spine_e] {
     lassign $spine x1 x2
     set xc [expr {($x1 + $x2) / 2}]
     rect m2 $x1 [expr {$vref_bus - 0.37}] $x2 [expr {$driver_base + 8.7 + 0.54}]
-    rect via1 [expr {$xc - 0.13}] [expr {$vref_bus - 0.13}] [expr {$xc + 0.13}] [expr {$vref_bus + 0.13}]
+    rect via1 [expr {$x1 + 0.05}] [expr {$vref_bus - 0.3}] [expr {$x2 - 0.05}] [expr {$vref_bus + 0.3}]
     foreach base {2.9 8.7} {
         set y [expr {$driver_base + $base}]
-        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
+        rect via1 [expr {$x1 + 0.05}] [expr {$y - 0.45}] [expr {$x2 - 0.05}] [expr {$y + 0.45}]
     }
     set feed_bottom [expr {$vref_bus + 0.4}]
     set feed_top    [expr {$feed_bottom + $feed_length}]
@@ -424,7 +424,7 @@ foreach spine [list $vss_spine_w $vss_spine_e] side {1 -1} {
     rect m2 $x1 [expr {$decap_y - 0.3}] $x2 $bar_top
     foreach base {0 5.8 11.6} {
         set y [expr {$driver_base + $base}]
-        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
+        rect via1 [expr {$x1 + 0.1}] [expr {$y - 0.32}] [expr {$x2 - 0.1}] [expr {$y + 0.32}]
     }
     rect via2 [expr {$xc - 0.14}] [expr {($bar_bottom + $bar_top) / 2 - 0.14}] \
               [expr {$xc + 0.14}] [expr {($bar_bottom + $bar_top) / 2 + 0.14}]
