@@ -160,10 +160,10 @@ Ramp-node parasitic over its row
    On the extracted array, with the array's grid estimate taken out of the
    wire loads (the route estimate kept), ramp_step reads 125.0 fF at tt,
    133.7 fF at ss and 119.1 fF at ff against the 118 fF row. Each unit's top
-   plate carries about 0.17 fF to substrate in Magic's sky130A extraction,
-   of which 0.10 fF stays when the cap sits on a 10 um metal 3 plate,
-   because that extraction places capm below metal 3; in the drawing that is
-   27 fF. The 272 crossings of the row gaps by the straps add about 26 fF
+   plate carries about 0.17 fF to substrate in Magic's sky130A extraction.
+   Of that, 0.10 fF stays whatever lies under the cap (one generator cap over
+   10 um plates of metal 1, 2 and 3 was checked), and the kit's tech file
+   places capm below metal 3; over 256 units that is 27 fF. The 272 crossings of the row gaps by the straps add about 26 fF
    and the bus about 12 fF. No layout change within the array's own area was found that
    meets the row, so it is left open.
 
