@@ -19,7 +19,7 @@ PLOT     := doc/ramp_array_layout.png
 
 .PHONY: all cosim synth generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
-all: cosim synth
+all: cosim synth layout
 
 # ------------------------------------------------------------------------------
 # Controller builds

@@ -209,77 +209,6 @@ Settling slower on the extracted array
    its neighbours' lanes and its driver carries about 24 fF instead of
    10 fF. The steps still settle within 8 ns at every corner.
 
-2. Ramp array layout
-====================
-
-2.1 Floorplan
--------------
-
-The array is drawn by ``layout/ramp_array.tcl`` from the kit's generators
-(``make layout`` writes ``build/layout/ramp_array.gds``). The 16 by 16 units
-sit at a pitch of 10.6 um by 3.6 um inside a ring of dummy units, whose
-plates are tied to the gap shields. Each column's units have one metal 4
-strap over them, which every unit's top plate joins at the same place, and
-the straps meet in a bus beyond the north dummy row. Each unit's bottom
-plate reaches its own lane, in the column gap east of it, through a via2 at
-the same place in every unit. The lanes run south under a continuous metal 3
-VSS shield to a fan-out and the driver row, where 4 by 4 inverters sit under
-each column. The unit lines enter from the south edge on metal 3 and never
-reach the array. The decoupling lies under the unit lines, south of the
-driver row. The macro is 189.6 um by 108.6 um (20 592 um2).
-``doc/ramp_array_layout.png`` is generated from the GDS by ``make plots``.
-
-2.2 Rails and decoupling
-------------------------
-
-The step-back moves about 0.35 pC from VREF into the raised units' bottom
-plates. The decoupling (25 pF, on the port vref) supplies it and dips by
-14 mV, and the VREF feed restores it (1 Ohm and 25 pF, 25 ps). The rails
-between the decoupling and the pull-ups are in series with the 225 raised
-pull-ups, about 21 kOhm / 225 = 93 Ohm at ss, so a rail resistance R
-lengthens the step's settling constant by about R / 93 Ohm. A sweep at ss
-on the first-cut schematic, with R between the decoupling and the pull-ups,
-moved the step-back's settling to 0.05 LSB from 2.18 ns (0 Ohm) to 2.50 ns
-(82 Ohm) and 2.71 ns (136 Ohm), about 4 ps an Ohm, and left the strobe error
-at most 0.0031 LSB. The decoupling therefore sits at the port, with the drivers
-behind the rails, which is the opposite of the case where a rail between the
-feed and the decoupling charges the 25 pF.
-
-The rails were sized from the kit's sheet resistances (metal 1 and metal 2
-0.124 Ohm/sq, via1 4.5 Ohm a cut, at tt) as listed in the table below.
-
-=====================================  ==========================  =======  ============
-Path                                   Drawing                     Ohm      In netlist
-=====================================  ==========================  =======  ============
-VREF feeds, two in parallel            metal 2, 0.5 by 3.0 um      0.37     yes
-VSS feeds, two in parallel             metal 2, 0.5 by 3.0 um      0.37     yes
-VREF rails, both ends fed              2 of metal 1, 1.08 by 177   0.85     no
-VSS rails, both ends fed               3 of metal 1, 0.8 by 180    0.87     no
-Spine and bus vias                     6 to 9 cuts a via           0.9      no
-Loop                                                               3.4      0.74
-=====================================  ==========================  =======  ============
-
-Distributed rails count R / 12 of their end-to-end resistance, weighted by
-the share of the drivers on each. The loop of 3.4 Ohm costs about 14 ps of
-settling. Capacitance-only extraction would join the decoupling and the
-drivers into one node, so the four feeds, the only paths between them, are
-drawn with the kit's metal 2 resistor marker and extract as
-sky130_fd_pr__res_generic_m2. The schematic carries the same four
-resistors, the decoupling's sources and drains sit on their own net
-(vss_decap) and the pull-ups on vref_drive, so ramp_step simulates the feeds
-wherever the array is, schematic or extracted. The rest of the loop is
-left out of the netlist, about 10 ps by the sweep.
-
-2.3 Unit weights
-----------------
-
-The extracted capacitance from each bottom plate to the ramp, besides the
-cap device, is 964 aF to 1007 aF (mean 990 aF), so the unit weights lie
-within -0.25 % and +0.16 % of their mean, and the weights alone give an
-endpoint INL of at most 0.022 LSB. Row 15 gains 14 aF from the neck and bus
-north of it, row 0 loses 5 aF, and column 15 loses 21 aF because its east
-neighbour is a dummy column whose top plates are on VSS.
-
 1.4 Comparator
 --------------
 
@@ -380,3 +309,74 @@ Bracket refused for rounding
    printed, to six digits, and found the bracket 0.125 LSB wide, just over
    1/8 of the measured LSB. The search now closes at 0.9/8 of the nominal
    LSB.
+
+2. Ramp array layout
+====================
+
+2.1 Floorplan
+-------------
+
+The array is drawn by ``layout/ramp_array.tcl`` from the kit's generators
+(``make layout`` writes ``build/layout/ramp_array.gds``). The 16 by 16 units
+sit at a pitch of 10.6 um by 3.6 um inside a ring of dummy units, whose
+plates are tied to the gap shields. Each column's units have one metal 4
+strap over them, which every unit's top plate joins at the same place, and
+the straps meet in a bus beyond the north dummy row. Each unit's bottom
+plate reaches its own lane, in the column gap east of it, through a via2 at
+the same place in every unit. The lanes run south under a continuous metal 3
+VSS shield to a fan-out and the driver row, where 4 by 4 inverters sit under
+each column. The unit lines enter from the south edge on metal 3 and never
+reach the array. The decoupling lies under the unit lines, south of the
+driver row. The macro is 189.6 um by 108.6 um (20 592 um2).
+``doc/ramp_array_layout.png`` is generated from the GDS by ``make plots``.
+
+2.2 Rails and decoupling
+------------------------
+
+The step-back moves about 0.35 pC from VREF into the raised units' bottom
+plates. The decoupling (25 pF, on the port vref) supplies it and dips by
+14 mV, and the VREF feed restores it (1 Ohm and 25 pF, 25 ps). The rails
+between the decoupling and the pull-ups are in series with the 225 raised
+pull-ups, about 21 kOhm / 225 = 93 Ohm at ss, so a rail resistance R
+lengthens the step's settling constant by about R / 93 Ohm. A sweep at ss
+on the first-cut schematic, with R between the decoupling and the pull-ups,
+moved the step-back's settling to 0.05 LSB from 2.18 ns (0 Ohm) to 2.50 ns
+(82 Ohm) and 2.71 ns (136 Ohm), about 4 ps an Ohm, and left the strobe error
+at most 0.0031 LSB. The decoupling therefore sits at the port, with the drivers
+behind the rails, which is the opposite of the case where a rail between the
+feed and the decoupling charges the 25 pF.
+
+The rails were sized from the kit's sheet resistances (metal 1 and metal 2
+0.124 Ohm/sq, via1 4.5 Ohm a cut, at tt) as listed in the table below.
+
+=====================================  ==========================  =======  ============
+Path                                   Drawing                     Ohm      In netlist
+=====================================  ==========================  =======  ============
+VREF feeds, two in parallel            metal 2, 0.5 by 3.0 um      0.37     yes
+VSS feeds, two in parallel             metal 2, 0.5 by 3.0 um      0.37     yes
+VREF rails, both ends fed              2 of metal 1, 1.08 by 177   0.85     no
+VSS rails, both ends fed               3 of metal 1, 0.8 by 180    0.87     no
+Spine and bus vias                     6 to 9 cuts a via           0.9      no
+Loop                                                               3.4      0.74
+=====================================  ==========================  =======  ============
+
+Distributed rails count R / 12 of their end-to-end resistance, weighted by
+the share of the drivers on each. The loop of 3.4 Ohm costs about 14 ps of
+settling. Capacitance-only extraction would join the decoupling and the
+drivers into one node, so the four feeds, the only paths between them, are
+drawn with the kit's metal 2 resistor marker and extract as
+sky130_fd_pr__res_generic_m2. The schematic carries the same four
+resistors, the decoupling's sources and drains sit on their own net
+(vss_decap) and the pull-ups on vref_drive, so ramp_step simulates the feeds
+wherever the array is, schematic or extracted. The rest of the loop is
+left out of the netlist, about 10 ps by the sweep.
+
+2.3 Unit weights
+----------------
+
+The extracted capacitance from each bottom plate to the ramp, besides the
+cap device, is 964 aF to 1007 aF (mean 990 aF), so the unit weights lie
+within -0.25 % and +0.16 % of their mean, and the weights alone give an
+endpoint INL of at most 0.022 LSB. Row 15 gains 14 aF from the neck and bus
+north of it, row 0 loses 5 aF, and column 15 loses 21 aF because its east
+neighbour is a dummy column whose top plates are on VSS.
