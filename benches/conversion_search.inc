@@ -19,19 +19,24 @@ vpd_wake  pd_wake_src  0  0
 * difference, with n units up, would be zero. For code 1 this strobe is the
 * first fine strobe (edge 15). For code 255 a frame a few codes lower gives
 * the transition into its own code, and the line from the transition into
-* code 1 carries it to 255. A trial at the estimate then tells the side, and
-* trials step away from it by 0.9/8 LSB, doubling, until the code changes. A
-* bisection closes the bracket to 0.9/8 LSB, which leaves room for the
-* rounding of the printed levels and a gain below nominal.
+* code 1 carries it to 255. Trials then step from the estimate until the code
+* changes, and a bisection closes the bracket to 0.9/8 LSB, which leaves room
+* for the rounding of the printed levels and a gain below nominal. The strobe
+* trips about 0.5 mV late near 0 V, so the first trial of code 1 is placed
+* 0.11 LSB above its estimate; near full scale the offset of the other input
+* pair takes either sign, so code 255 steps by twice the resolution.
 *
-*   endpoint frames   code 1 from 1.5 LSB in, code 255 from 250 LSB above it
+*   locate 1          1.5 LSB in, also a fixed input
+*   trials 1          from the estimate
+*   locate 255        250.5 LSB above the transition into 1, also a fixed input
+*   trials 255        from the estimate
 *   wake_mid          first frame 4 cycles after a power-down, p = 127.5
 *   wake_row          the same, p = 143.75
-*   fixed 0 to 2      back to back, p = 16.25, 100.5 and 250.5
+*   fixed             back to back, p = 16.25 and 100.5
 *
 * The code must be held through each power-down pulse; it is read twice in
 * each (held lines). The nominal LSB only places the trials. Every figure is
-* computed from the trials by the bench's post script.
+* computed from the trials and conversions by the bench's post script.
 .control
 save v(code_value) v(done) v(xdut.cmp) v(xdut.clk_i) v(xdut.xcore.ramp) v(xdut.xcore.vhold)
 
@@ -65,6 +70,7 @@ while endpoint < 256
   let trials = trials + 1
 
   if locate = 1
+    echo conversion fixed $&level $&code
     let strobe_edge = 15
     let units = 1
     if endpoint = 255
@@ -101,10 +107,9 @@ while endpoint < 256
       let transition_1 = (low + high)/2
       let endpoint = 255
       let locate = 1
-      let stepping = 0
       let low = -1
       let high = 2
-      let level = transition_1 + 250*lsb_nominal
+      let level = transition_1 + 249.5*lsb_nominal
     else
       let transition_255 = (low + high)/2
       let endpoint = 256
@@ -115,22 +120,25 @@ while endpoint < 256
       let stepping = 1
       let first_above = -1
       let step = resolution
-      let level = estimate
+      let level = estimate + 0.11*lsb_nominal
+      if endpoint = 255
+        let step = 2*resolution
+        let level = estimate
+      end
     else
       if first_above < 0
         let first_above = above
       end
-      if stepping = 1
-        if above = first_above
+      if above = first_above
+        if stepping = 1
           if above = 1
             let level = level - step
           else
             let level = level + step
           end
-          let step = 2*step
-        else
-          let stepping = 0
         end
+      else
+        let stepping = 0
       end
       if stepping = 0
         let level = (low + high)/2
@@ -140,7 +148,7 @@ while endpoint < 256
 
   if endpoint < 256
     if trials > 15
-      echo conversion_search: Error: no bracket of 1/8 LSB after $&trials trials
+      echo Error: conversion_search found no bracket of 0.9/8 LSB in $&trials trials
       quit 1
     end
     alter vvin dc = $&level
@@ -194,12 +202,11 @@ while wake < 2
 end
 
 * fixed inputs, back to back after the second wake-up frame
-let fixed_position = vector(3)
+let fixed_position = vector(2)
 let fixed_position[0] = 16.25
 let fixed_position[1] = 100.5
-let fixed_position[2] = 250.5
 let fixed = 0
-while fixed < 3
+while fixed < 2
   let position = fixed_position[fixed]
   let level = transition_1 + (position - 1)*lsb
   alter vvin dc = $&level

@@ -13,7 +13,7 @@ powerdown testbench
 .param t_first={5.5*tper}
 .param t_pd={t_first+50*tper+0.25*tper}
 .param t_stop={t_pd+2.5*tper}
-.param t_restart={t_stop+20*tper}
+.param t_restart={t_stop+14*tper}
 .csparam tper={tper}
 .csparam t_stop={t_stop}
 .csparam t_restart={t_restart}
@@ -38,7 +38,8 @@ vhost   vhost      0  {vdd}
 *------------------------------------------------------------------------------
 
 * One conversion, then pd is asserted after done; the clock stops low two
-* cycles later and runs again, with pd still high, 20 cycles after that.
+* cycles later and runs again, with pd still high, 14 cycles after that.
+* Each current is averaged over whole cycles once the nodes have settled.
 vclk    clk_src    0  pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 vgate   gate_src   0  pwl(0 {vdd} {t_stop} {vdd} {t_stop+tedge} 0 {t_restart} 0 {t_restart+tedge} {vdd})
 vpd     pd_src     0  pwl(0 {vdd} {2*tper} {vdd} {2*tper+tedge} 0 {t_pd} 0 {t_pd+tedge} {vdd})
@@ -83,7 +84,7 @@ save i(vvdda) i(vvddd) i(vvref) v(done)
 
 * ngspice in HSPICE mode crashes on a let before the first analysis
 tran 1p 2p
-let t_end = t_restart + 20*tper
+let t_end = t_restart + 8*tper
 tran 2n $&t_end
 meas tran done_time when v(done)=0.9 rise=1
 
@@ -94,7 +95,7 @@ meas tran vddd_stopped avg i(vvddd) from=$&stopped_from to=$&stopped_to
 meas tran vref_stopped avg i(vvref) from=$&stopped_from to=$&stopped_to
 
 let clocked_from = t_restart + 4*tper
-let clocked_to = t_restart + 20*tper
+let clocked_to = t_restart + 8*tper
 meas tran vdda_clocked avg i(vvdda) from=$&clocked_from to=$&clocked_to
 meas tran vddd_clocked avg i(vvddd) from=$&clocked_from to=$&clocked_to
 meas tran vref_clocked avg i(vvref) from=$&clocked_from to=$&clocked_to

@@ -299,9 +299,15 @@ CPU time of the endpoint search
    The brackets of the two searches overlap but for code 255 at ss, where
    1.15286 V gave 255 after the bisection's frames and 1.15314 V gave 254
    after the new ones, so the transition itself moves by about 0.06 LSB with
-   the frames before it. The estimates lay within 0.06 LSB of the closed
-   brackets but at tt for code 255 (0.17 LSB), where two more trials were
-   needed. The deck now runs 11 to 13 frames instead of 15.
+   the frames before it. The estimates of code 1 lay 0.05 to 0.17 LSB below
+   the closed brackets at every corner, because the deciding strobe trips
+   late near 0 V, so its first trial is now placed 0.11 LSB above the
+   estimate. Those of code 255 lay 0.17 LSB above at tt and ss and 0.28 LSB
+   below at ff on the extracted array, where the other input pair sets the
+   offset, so that search steps by twice the resolution. The two locate
+   frames also count as fixed inputs (near p = 1.5 and 250.5), which leaves
+   two dedicated fixed frames. The deck now runs 11 or 12 frames instead of
+   15.
 
 Bracket refused for rounding
    The first run of the new search at ff closed the bracket of code 255 at
