@@ -34,14 +34,12 @@ set driver_base    -24.0
 set decap_y        -35.8
 set south_edge     -48.0
 
-# ramp straps over the caps, narrowed over the north dummy row to a bus
+# ramp straps over the caps and on across the north dummy row to a bus
 # beyond it; the south end stops at the south dummy row's plate
-set strap_west      0.40
-set strap_east      1.10
-set neck_west       0.60
-set neck_east       0.90
+set strap_west      0.375
+set strap_east      0.675
+set link_half       0.15
 set strap_bottom    [expr {-$row_pitch + 1.2}]
-set neck_bottom     [expr {$rows * $row_pitch - 1.2}]
 set bus_bottom      [expr {$rows * $row_pitch + 1.2 + 1.5}]
 set bus_top         [expr {$bus_bottom + 0.3}]
 
@@ -209,7 +207,7 @@ for {set r -1} {$r <= $rows} {incr r} {
             place ramp_dummy_strap $x $y
         } else {
             place ramp_unit $x $y
-            rect m4 [expr {$x + 0.075}] [expr {$y - 0.4}] [expr {$x + $strap_west}] [expr {$y + 0.4}]
+            rect m4 [expr {$x + 0.075}] [expr {$y - $link_half}] [expr {$x + $strap_west}] [expr {$y + $link_half}]
         }
     }
 }
@@ -220,16 +218,19 @@ for {set r -1} {$r <= $rows} {incr r} {
 
 # One strap a column over the caps only, and a bus beyond the north dummy
 # row: no other net's wire runs under or beside them. Each strap crosses the
-# gaps on both sides of every unit, row 0's and row 15's included, and is
-# narrowed only past them, which keeps its capacitance to the dummies low.
+# gaps on both sides of every unit, row 0's and row 15's included.
+#
+# Straps, links and bus are at the metal 4 minimum width. Magic's extraction
+# gives each edge of ramp metal nearly the same fringe to VSS whatever lies
+# under it, so wider or higher metal only adds. Each strap keeps the minimum
+# spacing from the top plates, which lets it pass the north dummies straight.
 for {set c 0} {$c < $columns} {incr c} {
     set x [column_x $c]
-    rect m4 [expr {$x + $strap_west}] $strap_bottom [expr {$x + $strap_east}] $neck_bottom
-    rect m4 [expr {$x + $neck_west}] $neck_bottom [expr {$x + $neck_east}] $bus_top
+    rect m4 [expr {$x + $strap_west}] $strap_bottom [expr {$x + $strap_east}] $bus_top
 }
 set last [expr {$columns - 1}]
-rect m4 [expr {[column_x 0] + $neck_west}] $bus_bottom [expr {[column_x $last] + $neck_east}] $bus_top
-pin ramp m4 [expr {[column_x 7] + $neck_west}] $bus_bottom [expr {[column_x 7] + $neck_east}] $bus_top
+rect m4 [expr {[column_x 0] + $strap_west}] $bus_bottom [expr {[column_x $last] + $strap_east}] $bus_top
+pin ramp m4 [expr {[column_x 7] + $strap_west}] $bus_bottom [expr {[column_x 7] + $strap_east}] $bus_top
 
 #------------------------------------------------------------------------------
 # Gap shields

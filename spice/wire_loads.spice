@@ -15,9 +15,9 @@ cramp_route  ramp   vss  8.0f
 
 * Hold node replica, because a decision's kick is common mode only while the
 * two nodes match. It copies the ramp's extracted wiring (signoff extract of
-* the drawn array): 253.4 fF to the unit bottom plates, which a kick sees as
-* ground since their drivers hold them, and 71.8 fF to VSS.
-chold_grid   vhold  vss  325.2f
+* the drawn array): 218.2 fF to the unit bottom plates, which a kick sees as
+* ground since their drivers hold them, and 67.2 fF to VSS.
+chold_grid   vhold  vss  285.4f
 chold_route  vhold  vss  8.0f
 
 .ends wire_loads
