@@ -209,6 +209,108 @@ Settling slower on the extracted array
    its neighbours' lanes and its driver carries about 24 fF instead of
    10 fF. The steps still settle within 8 ns at every corner.
 
+Ramp wiring on metal 5, and the narrowed straps
+   The third drawing aimed at ramp_parasitic first carried the straps and the
+   bus on metal 5, over a via4 on each unit's top plate or on a metal 4
+   landing beside it. The ramp's extracted wiring to VSS rose from 71.8 fF to
+   about 134 fF. In Magic's sky130A extraction a metal 5 edge has about the
+   same fringe to substrate as a metal 4 edge (38.9 and 36.7 aF/um), metal 5
+   is at least 1.6 um wide, and its fringe reaches the VSS gap shields.
+   Single 100 um wires extracted in Magic with the kit's magicrc kept
+   15 aF/um of fringe to substrate on each metal 4 edge even over a metal 3
+   plate that reached 8 um beyond it, against about 37 aF/um over an empty
+   field. The ramp's capacitance to VSS therefore follows the length of its
+   metal edges and their distance from VSS metal, much more than the layer or
+   what lies under the crossings.
+
+   The previous drawing was extracted the same way with its straps, necks
+   and bus on separate labels. The 16 straps with their links and top plates
+   carried 48.2 fF to VSS, the 16 necks 10.2 fF (0.64 fF each, over the north
+   dummies' plates and beside their metal 4) and the bus 12.3 fF, which is
+   close to the fringe of its two 159 um edges over an empty field. The
+   trial drawings in the table below were each extracted with ``signoff
+   extract signoff/ramp_array.toml ramp_array``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ramp wiring
+        - To VSS (fF)
+        - To the bottom plates (fF)
+      * - Previous drawing (0.7 um strap, 0.3 um neck)
+        - 71.8
+        - 253.4
+      * - Metal 5 straps and bus, via4 on a landing east of the top plate
+        - 135.6
+        - 247.6
+      * - Metal 5 straps and bus, via4 on the top plate
+        - 133.6
+        - 170.5
+      * - Metal 5 necks over the north dummies
+        - 76.6
+        - 220.1
+      * - Metal 4 strap as wide as the top plates, over them
+        - 74.3
+        - 193.7
+      * - Strap beside the plates' west edge
+        - 78.5
+        - 183.2
+      * - 0.7 um strap over the units, 0.3 um across the gaps
+        - 69.3
+        - 246.6
+      * - Top plates joined across the gaps by 0.3 um links, no strap
+        - 64.9
+        - 172.5
+      * - 0.3 um strap, links and bus (as drawn)
+        - 67.2
+        - 218.2
+
+   The drawing with no strap needs a jog north of row 15 that gives that
+   row's units 50 aF more than the others. Moving the bus 0.3, 0.8, 2.5 or
+   4 um from the north dummies, against 1.5 um, gave 71.6, 68.5, 67.7 and
+   69.5 fF to VSS with a 0.3 um strap, against 67.3 fF. The straps, links
+   and bus are now all 0.3 um wide, and each strap runs 0.3 um from the top
+   plates and straight over the north dummy row into the bus. The ramp net
+   carries 218.2 fF to the bottom plates and 67.2 fF to VSS. Extracted apart
+   as above, the straps with their top plates carry 43.4 fF, the parts over
+   the north dummies 10.2 fF and the bus 12.4 fF.
+
+   The row's reading scales as the ramp's ground capacitance times
+   Cu / (Cu + Cb), where Cb is a unit's coupling to its bottom plate, so a
+   drawing that lowers Cb gives back part of what it saves to VSS. The
+   reading also takes the 16-unit steps of rows 0 and 15 to be 16 mean units,
+   so each aF that row 15's units carry above the mean lowers the reading at
+   the top of the range by about 0.23 fF at tt. Row 15 was 13.5 aF heavy in
+   the previous drawing and is 5.7 aF heavy now, which gives back about
+   1.8 fF. The table below gives ramp_parasitic from ``signoff sim
+   signoff/kerbstep.toml ramp_step --corner tt,ss,ff`` on the extracted
+   array, before and after. Its last column is the reading less its swing,
+   which is the reading at the bottom of the range.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Previous drawing (fF)
+        - Narrowed straps (fF)
+        - Bottom of the range, narrowed (fF)
+      * - tt
+        - 125.0
+        - 124.6
+        - 122.0
+      * - ss
+        - 133.7
+        - 133.1
+        - 127.1
+      * - ff
+        - 119.1
+        - 117.5
+        - 116.9
+
+   The row is met at ff and missed by 6.6 fF at tt and 15.1 fF at ss. No
+   drawing within the array's own area was found that takes the 16 fF of
+   ground capacitance that ss needs, so the row stays open.
+
 1.4 Comparator
 --------------
 
@@ -375,8 +477,9 @@ left out of the netlist, about 10 ps by the sweep.
 ----------------
 
 The extracted capacitance from each bottom plate to the ramp, besides the
-cap device, is 964 aF to 1007 aF (mean 990 aF), so the unit weights lie
-within -0.25 % and +0.16 % of their mean, and the weights alone give an
-endpoint INL of at most 0.022 LSB. Row 15 gains 14 aF from the neck and bus
-north of it, row 0 loses 5 aF, and column 15 loses 21 aF because its east
+cap device, is 828 aF to 860 aF (mean 852 aF). ``signoff sim
+signoff/kerbstep.toml unit_weights --corner tt,ss,ff`` puts the unit weights
+within -0.24 % and +0.08 % of their mean at tt, and the weights alone give an
+endpoint INL of at most 0.013 LSB (ff). Row 15 gains 6 aF from the strap and
+bus north of it, row 0 loses 5 aF, and column 15 loses 20 aF because its east
 neighbour is a dummy column whose top plates are on VSS.
