@@ -21,18 +21,22 @@ vpd_wake  pd_wake_src  0  0
 * the transition into its own code, and the line from the transition into
 * code 1 carries it to 255. Trials then step from the estimate until the code
 * changes, and a bisection closes the bracket to 0.9/8 LSB, which leaves room
-* for the rounding of the printed levels and a gain below nominal. The strobe
-* trips about 0.5 mV late near 0 V, so the first trial of code 1 is placed
-* 0.11 LSB above its estimate; near full scale the offset of the other input
-* pair takes either sign, so code 255 steps by twice the resolution.
+* for the rounding of the printed levels and a gain below nominal. Near full
+* scale the estimate misses by up to 0.3 LSB, so code 255 steps by twice the
+* resolution.
 *
 *   locate 1          1.5 LSB in, also a fixed input
 *   trials 1          from the estimate
-*   locate 255        250.5 LSB above the transition into 1, also a fixed input
+*   locate 255        247 LSB above the transition into 1, also a fixed input
 *   trials 255        from the estimate
 *   wake_mid          first frame 4 cycles after a power-down, p = 127.5
 *   wake_row          the same, p = 143.75
-*   fixed             back to back, p = 16.25 and 100.5
+*
+* The locate frames and the wake-up frames are the fixed inputs of the
+* whole converter (near p = 1.5 and 248, and at 127.5 and 143.75), so no
+* frame is spent on inputs of their own. The locate frame of code 255 stays
+* a few codes below the top, where ngspice's default tolerance is seen to
+* move codes by up to half an LSB at ff (design notes, 1.5).
 *
 * The code must be held through each power-down pulse; it is read twice in
 * each (held lines). The nominal LSB only places the trials. Every figure is
@@ -109,7 +113,7 @@ while endpoint < 256
       let locate = 1
       let low = -1
       let high = 2
-      let level = transition_1 + 249.5*lsb_nominal
+      let level = transition_1 + 247*lsb_nominal
     else
       let transition_255 = (low + high)/2
       let endpoint = 256
@@ -120,10 +124,9 @@ while endpoint < 256
       let stepping = 1
       let first_above = -1
       let step = resolution
-      let level = estimate + 0.11*lsb_nominal
+      let level = estimate
       if endpoint = 255
         let step = 2*resolution
-        let level = estimate
       end
     else
       if first_above < 0
@@ -199,26 +202,6 @@ while wake < 2
     echo conversion wake_row $&level $&last_code
   end
   let wake = wake + 1
-end
-
-* fixed inputs, back to back after the second wake-up frame
-let fixed_position = vector(2)
-let fixed_position[0] = 16.25
-let fixed_position[1] = 100.5
-let fixed = 0
-while fixed < 2
-  let position = fixed_position[fixed]
-  let level = transition_1 + (position - 1)*lsb
-  alter vvin dc = $&level
-  let frame_start = frame_start + 50*tper
-  let t_stop = frame_start + 48.75*tper
-  stop when time = $&t_stop
-  resume
-  let t_read = frame_start + 48.5*tper
-  meas tran code_fixed find v(code_value) at=$&t_read
-  let code = floor(code_fixed + 0.5)
-  echo conversion fixed $&level $&code
-  let fixed = fixed + 1
 end
 
 wrdata decisions.txt v(xdut.cmp) v(xdut.clk_i)

@@ -401,15 +401,28 @@ CPU time of the endpoint search
    The brackets of the two searches overlap but for code 255 at ss, where
    1.15286 V gave 255 after the bisection's frames and 1.15314 V gave 254
    after the new ones, so the transition itself moves by about 0.06 LSB with
-   the frames before it. The estimates of code 1 lay 0.05 to 0.17 LSB below
-   the closed brackets at every corner, because the deciding strobe trips
-   late near 0 V, so its first trial is now placed 0.11 LSB above the
-   estimate. Those of code 255 lay 0.17 LSB above at tt and ss and 0.28 LSB
-   below at ff on the extracted array, where the other input pair sets the
-   offset, so that search steps by twice the resolution. The two locate
-   frames also count as fixed inputs (near p = 1.5 and 250.5), which leaves
-   two dedicated fixed frames. The deck now runs 11 or 12 frames instead of
-   15.
+   the frames before it. On the extracted array the estimates of code 1
+   lay within 0.06 LSB of the closed brackets at tt and ss and 0.17 LSB at
+   ff, and those of code 255 within 0.17 LSB at tt and ss and 0.28 LSB at
+   ff, so the search for code 255 steps by twice the resolution. The two
+   locate frames and the two wake-up frames are the fixed inputs of the
+   whole converter, so no frame is spent on inputs of their own. The deck
+   now runs 9 to 11 frames instead of 15.
+
+Codes near full scale moved by the tolerance at ff
+   On the extracted array at ff, inputs at p = 252.5, 253.5 and 254.5 on the
+   converter's own endpoint line converted to 253, 254 and 255, half an LSB
+   outside their bins, while 250.5 and 251.5 converted into theirs, and
+   1.1261 V gave 254 in the endpoint search where 1.1241 V gave 255 a few
+   frames later. With reltol 1e-4 every one of those inputs converted into
+   its own bin. Near full scale at ff the floating ramp and hold nodes
+   gather charge error from the tolerance of each time point, so the
+   whole-converter decks can show up to half an LSB of numerical error there.
+   reltol 1e-4 doubled the CPU time (1844 s against 932 s for the same
+   frames), which the decks' budget does not allow, so they keep ngspice's
+   default, and their fixed inputs stay below p = 250. The transition into
+   code 255 carries the same error, which moves the endpoint line by at most
+   half an LSB at the top and a fiftieth of that a hundred codes lower.
 
 Bracket refused for rounding
    The first run of the new search at ff closed the bracket of code 255 at

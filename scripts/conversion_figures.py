@@ -7,7 +7,9 @@
 The endpoint line passes through the converter's own transitions into code 1
 and code 255. An input's position p is in LSB on that line, so the transition
 into code k lies at p = k. The error of a conversion is the distance of p
-outside its code's bin, max(0, code - p, p - code - 1). The deck also prints
+outside its code's bin, max(0, code - p, p - code - 1). The error of the
+whole converter is the worst over the fixed inputs and the wake-up frames,
+which are fixed inputs too. The deck also prints
 its first estimate of each endpoint, and the code it read during and after
 each power-down pulse with the code that must be held there."""
 
@@ -146,12 +148,12 @@ def figures(log_text, decisions_text, vdd):
     if len(held) != HELD_READS:
         raise FigureError(f"{len(held)} reads of the held code in the log, not {HELD_READS}")
 
-    def worst(kind):
-        return max(error_lsb(code, line.position(level)) for level, code in conversions[kind])
+    def worst(*kinds):
+        return max(error_lsb(code, line.position(level)) for kind in kinds for level, code in conversions[kind])
 
     times, comparator, clock = read_columns(decisions_text)
     return {
-        "error_lsb": worst("fixed"),
+        "error_lsb": worst("fixed", "wake_mid", "wake_row"),
         "wake_mid_error_lsb": worst("wake_mid"),
         "wake_row_error_lsb": worst("wake_row"),
         "compare_margin_ns": compare_margin(times, comparator, clock, vdd / 2) * 1e9,

@@ -155,6 +155,17 @@ def test_worst_fixed_error_in_either_order(fixed):
     assert values["error_lsb"] == pytest.approx(1.5, abs=0.05)
 
 
+def test_wake_up_frames_count_as_fixed_inputs():
+    def late_at_mid(level):
+        code = ideal_code(level)
+        return code + 1 if code == 127 else code
+
+    # p = 127.5 gives 128: 0.5 LSB outside the bin, seen by both figures
+    values = figures.figures(log_for(late_at_mid, fixed=(3.5, 250.5)), decisions_for([22.0]), 1.8)
+    assert values["wake_mid_error_lsb"] == pytest.approx(0.5, abs=0.05)
+    assert values["error_lsb"] == pytest.approx(0.5, abs=0.05)
+
+
 @pytest.mark.parametrize("changes", [[22.0, 47.0], [27.0, 42.0]])
 def test_compare_margin_takes_the_smallest(changes):
     # rising edges at 10, 30, 50 ns: margins 8 and 3 ns, or 3 and 8 ns
