@@ -11,7 +11,7 @@ powerdown testbench
 .param tper=20n
 .param tedge=0.2n
 .param t_first={5.5*tper}
-.param t_pd={t_first+50*tper+0.25*tper}
+.param t_pd={t_first+20.25*tper}
 .param t_stop={t_pd+2.5*tper}
 .param t_restart={t_stop+14*tper}
 .csparam tper={tper}
@@ -37,9 +37,11 @@ vhost   vhost      0  {vdd}
 * Clock and controls
 *------------------------------------------------------------------------------
 
-* One conversion, then pd is asserted after done; the clock stops low two
-* cycles later and runs again, with pd still high, 14 cycles after that.
-* Each current is averaged over whole cycles once the nodes have settled.
+* A conversion near zero ends its search by e19, and pd cuts the frame at
+* e20, which leaves every register and analog node in a state the controller
+* drove. The clock stops low two cycles later and runs again, with pd still
+* high, 14 cycles after that. Each current is averaged over whole cycles
+* once the nodes have settled.
 vclk    clk_src    0  pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 vgate   gate_src   0  pwl(0 {vdd} {t_stop} {vdd} {t_stop+tedge} 0 {t_restart} 0 {t_restart+tedge} {vdd})
 vpd     pd_src     0  pwl(0 {vdd} {2*tper} {vdd} {2*tper+tedge} 0 {t_pd} 0 {t_pd+tedge} {vdd})
@@ -78,15 +80,17 @@ cready   ready   0  2f
 *------------------------------------------------------------------------------
 
 * The current is taken from the transient, after the conversion has run, so
-* no node is left where a failed operating point would put it.
+* no node is left where a failed operating point would put it. The ramp's
+* peak shows that the kit-cell controller raised the rows.
 .control
-save i(vvdda) i(vvddd) i(vvref) v(done)
+save i(vvdda) i(vvddd) i(vvref) v(xdut.xcore.ramp)
 
 * ngspice in HSPICE mode crashes on a let before the first analysis
 tran 1p 2p
 let t_end = t_restart + 8*tper
 tran 2n $&t_end
-meas tran done_time when v(done)=0.9 rise=1
+meas tran ramp_peak max v(xdut.xcore.ramp)
+let ramp_peak_mv = ramp_peak*1e3
 
 let stopped_from = t_stop + 8*tper
 let stopped_to = t_restart - tper
@@ -108,5 +112,6 @@ if supply_clocked_ua > supply_stopped_ua
   let supply_ua = supply_clocked_ua
 end
 let vddd_ua = -vddd_stopped*1e6
-print supply_ua supply_stopped_ua supply_clocked_ua vddd_ua
+print supply_ua supply_stopped_ua supply_clocked_ua vddd_ua ramp_peak_mv
+rusage all
 .endc

@@ -112,6 +112,17 @@ Wake-up two cycles early in cosimulation
    neither, so the synchroniser started cleared. The benches now raise pd a
    quarter cycle after the start. Silicon takes the reset from its level.
 
+Power-down deck over its time budget
+   On the extracted array the powerdown deck took 727 s at ff, over the
+   8 minutes that a deck may take alone. Its kit-cell controller and decode
+   gates make 38,080 equations, so every clocked cycle costs about 6 s, and
+   most of them were the full frame run before pd. pd now cuts that frame at
+   e20, after the search has ended at the deck's input near zero, which
+   leaves every register and analog node in a state the controller drove, and
+   the deck took 411 s with the same currents within 1 %. The ramp's peak
+   (161 mV) takes the place of the done edge as the sign that the kit-cell
+   controller ran the frame.
+
 Device bypass moved the top endpoint
    ngspice's device bypass (``.option bypass=1``) cut the fifteen-frame
    conversion deck from 539 s to 328 s at tt with the same codes, but at ff

@@ -16,7 +16,9 @@ driven by its own inverter from VREF. A complementary-input double-tail
 comparator compares ramp and hold node once a clock. The controller raises one
 row a cycle until the comparator sees the ramp above the input, steps back,
 and raises that row's units one at a time. The code is the count of raised
-units less one, so the converter is monotonic by construction.
+units less one, so the converter is monotonic by construction. The array and
+its driver row are drawn in Magic, and every converter deck simulates the
+array's capacitance-only extraction.
 
 ## 1. Design
 
@@ -70,6 +72,18 @@ and the macro still draws only leakage. pd is released through a two-flop
 synchroniser: ready rises at the third rising edge after release, and a start
 held high is taken at the fourth, which is e0 of the first frame. A frame cut
 short by pd or rst_n gives no done.
+
+The array is drawn by `layout/ramp_array.tcl` from the kit's device
+generators: 16 by 16 units at a pitch of 10.6 um by 3.6 um in a ring of dummy
+units, one metal 4 strap over each column joined in a bus beyond the north
+dummies, and each unit's bottom plate on its own lane under a metal 3 VSS
+shield down to its inverter in the driver row. The VREF decoupling (25 pF of
+MOS capacitors) sits under the unit lines and reaches the drivers through
+metal resistors drawn with the kit's marker, so that the extraction keeps the
+rail between them (design notes, section 2). The macro is 189.6 um by
+108.6 um. The picture below is generated from the GDS by `make plots`.
+
+![ramp array layout](doc/ramp_array_layout.png)
 
 In the whole-converter benches the controller runs in ngspice through d_cosim
 with Verilator. Its output flops, the a21oi decode gate of every unit line and
