@@ -61,9 +61,9 @@ xp6  pd_n   clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0
 xp7  ptail  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Crossed onto the NMOS stage outputs, so both stages drive one latch. At
-* ff near 0 V the PMOS stage has a gain of only about 1.5 up to these gates,
-* so they are 6 um2 each. Two fingers with a shared drain keep their load
-* on nd_p and nd_n small.
+* ff near 0 V the PMOS stage reaches these gates with a gain below 2, so
+* they are 6 um2 each. Two fingers with a shared drain keep their load on
+* nd_p and nd_n small.
 xp8  nd_p  pd_n  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=1.5  ad=0.58  as=1.16  pd=4.58  ps=9.16  nf=2
 xp9  nd_n  pd_p  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=1.5  ad=0.58  as=1.16  pd=4.58  ps=9.16  nf=2
 
