@@ -75,22 +75,19 @@ corner itself, run again under the same command for comparison.
      - nominal
      - nominal
 
-Every figure in this document comes from the schematic (transistors with
-junction areas and estimated wire loads), with the comparator as it stands
-after its offset was brought within the 10 mV design target. Each run is
-one ``signoff sim`` call of the form
-
-::
-
-    signoff sim benches/crossings.toml BENCH --corner CORNER -j 2 --out /tmp/comparator_runs/x_BENCH_CORNER
-
-with BENCH and CORNER as named in each section.
+Every figure in sections 2 to 4 comes from the schematic (transistors with
+junction areas and estimated wire loads), with the comparator as kept (the
+document *kerbstep comparator offset attempts* gives the designs that were
+not). Section 5 simulates the extracted array. Each section gives its
+command.
 
 2. Comparator offset
 ====================
 
 The bench is comparator_offset, with 20 fixed-seed mismatch samples at each
-of vcm 0.05, 0.6 and 1.1 V. The figure is the larger magnitude of the mean
+of vcm 0.05, 0.6 and 1.1 V, run as ``signoff sim benches/crossings.toml
+comparator_offset --corner ss,ff_low_supply,ff_cold,ss_low_rc,ff_high_rc,sf,fs
+-j 4 --out /tmp/runs/xo_off``. The figure is the larger magnitude of the mean
 plus or minus 3 sigma, as the specification's row judges it. The table below
 gives it at every crossing, against the specification's 15 mV and the
 design's own target of 10 mV.
@@ -106,61 +103,63 @@ design's own target of 10 mV.
      - 15 mV limit
      - 10 mV target
    * - ss
-     - 8.10
-     - 8.20
-     - 8.29
+     - 7.60
+     - 6.82
+     - 10.54
      - met
-     - met
+     - missed at 1.1 V
    * - ff_low_supply
-     - 11.07
-     - 10.25
-     - 9.35
+     - 13.45
+     - 7.81
+     - 11.68
      - met
-     - missed at 0.05 and 0.6 V
+     - missed at 0.05 V and 1.1 V
    * - ff_cold
-     - 6.89
-     - 5.93
-     - 7.97
+     - 6.34
+     - 5.18
+     - 10.25
      - met
-     - met
+     - missed at 1.1 V
    * - ss_low_rc
-     - 8.16
-     - 8.07
-     - 8.31
+     - 7.61
+     - 9.16
+     - 10.54
      - met
-     - met
+     - missed at 1.1 V
    * - ff_high_rc
-     - 8.91
-     - 5.95
-     - 9.32
+     - 12.37
+     - 6.50
+     - 11.54
      - met
-     - met
+     - missed at 0.05 V and 1.1 V
    * - sf
-     - 8.26
-     - 8.75
-     - 8.36
+     - 7.42
+     - 6.96
+     - 10.47
      - met
-     - met
+     - missed at 1.1 V
    * - fs
-     - 10.17
-     - 5.74
-     - 8.32
+     - 12.07
+     - 5.32
+     - 10.75
      - met
-     - missed at 0.05 V
+     - missed at 0.05 V and 1.1 V
 
-The specification's limit holds at every crossing. The design target is
-missed at ff_low_supply near 0 V and near mid-range, and at fs near 0 V.
-Near 0 V at both, the fast PMOS stage reaches the crossover gates with
-little gain, so the crossover devices and the latch inputs add to the PMOS
-pair's own mismatch. Near mid-range at ff_low_supply the NMOS pair works
-alone. The comparator is not changed for these, because the target is set
-for the sign-off corners, where it holds (9.36 mV at most, at ff and
-1.1 V).
+The specification's limit holds at every crossing, with 13.45 mV at most
+(ff_low_supply, 0.05 V). The design target is missed at 1.1 V everywhere,
+where the NMOS pair works alone, and near 0 V with fast PMOS devices
+(ff_low_supply, ff_high_rc and fs), where the PMOS stage reaches the
+crossover gates with little gain, as it is at the sign-off corners. The
+designs that met the target, and why none was kept, are given in the
+document *kerbstep comparator offset attempts*.
 
 3. Sampler
 ==========
 
-The bench is sampler. Its four figures are held by the project's own rows,
+The bench is sampler, with the hold node's wiring estimate that follows the
+extracted ramp, run as ``signoff sim benches/crossings.toml sampler --corner
+ss,ff_low_supply,ff_cold,ss_low_rc,ff_high_rc,sf,fs -j 6 --out
+/tmp/runs/xo_sampler``. Its four figures are held by the project's own rows,
 whose limits are given in the header of the table below.
 
 .. list-table::
@@ -174,59 +173,61 @@ whose limits are given in the header of the table below.
      - Droop, max 0.5 LSB
      - Rows
    * - ss
-     - 2.70
+     - 2.71
      - 0.00004
-     - 0.0073
-     - 0.0003
+     - 0.0071
+     - 0.0002
      - met
    * - ff_low_supply
      - 2.63
      - 0.0003
-     - 0.020
-     - 0.0024
+     - 0.018
+     - 0.0021
      - met
    * - ff_cold
      - 1.48
      - 0.00004
-     - 0.035
-     - 0.0005
+     - 0.031
+     - 0.0004
      - met
    * - ss_low_rc
      - 2.83
      - 0.00004
-     - 0.010
-     - 0.0004
+     - 0.0090
+     - 0.0003
      - met
    * - ff_high_rc
      - 2.11
      - 0.0003
-     - 0.019
-     - 0.0014
+     - 0.017
+     - 0.0012
      - met
    * - sf
      - 2.06
      - 0.00004
-     - 0.026
-     - 0.0004
+     - 0.024
+     - 0.0003
      - met
    * - fs
      - 2.55
      - 0.00005
-     - 0.018
+     - 0.016
      - 0.0003
      - met
 
 The sampler holds all four rows at every crossing. The largest pedestal
-spread, 0.035 LSB, is at ff_cold, which also has the lowest on-resistance.
+spread, 0.031 LSB, is at ff_cold, which also has the lowest on-resistance.
 
 4. Comparator decision and kick
 ===============================
 
-The bench is comparator_kick, run at two crossings: slow transistors with
-low capacitors, and fast transistors at the cold end. It prints the decision time at 0.1 LSB
-overdrive (project row comparator_decide, at most 6.5 ns) and the
-differential kick residual a decision (project row comparator_kick, at most
-0.01 LSB). The figures are given in the table below.
+The bench is comparator_kick, run at two crossings, slow transistors with
+low capacitors and fast transistors at the cold end, as ``signoff sim
+benches/crossings.toml comparator_kick --corner ss_low_rc,ff_cold -j 2 --out
+/tmp/runs/xo_kick``. It prints the decision time at 0.1 LSB overdrive
+(project row comparator_decide, at most 6.5 ns) and the differential kick
+residual a decision (project row comparator_kick, at most 0.01 LSB). The
+figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -239,43 +240,144 @@ differential kick residual a decision (project row comparator_kick, at most
      - Rows
    * - ss_low_rc
      - 0.05
-     - 6.17
-     - 0.00002
-     - met
-   * - ss_low_rc
-     - 0.6
-     - 5.89
+     - 4.09
      - 0.000002
      - met
    * - ss_low_rc
+     - 0.6
+     - 6.97
+     - 0.000006
+     - decision missed
+   * - ss_low_rc
      - 1.1
-     - 3.23
-     - below resolution (printed as 0)
+     - 3.58
+     - 0.000007
      - met
    * - ff_cold
      - 0.05
-     - 2.42
-     - 0.00002
+     - 1.85
+     - 0.000004
      - met
    * - ff_cold
      - 0.6
-     - 2.86
-     - 0.00006
+     - 2.22
+     - 0.00002
      - met
    * - ff_cold
      - 1.1
-     - 1.30
+     - 1.39
      - 0.000007
      - met
 
-Both rows hold. The decision near 0 V at ss_low_rc is the slowest of all
-the comparator_kick runs made, 0.33 ns inside its limit (5.33 ns at ss).
-Near 0 V the PMOS stage runs on the charge of its tail capacitor alone, and
-low capacitors leave it about a third less charge than at ss.
+The decision at 0.1 LSB overdrive misses its 6.5 ns budget at ss_low_rc,
+vcm 0.6 V, with 6.97 ns. Near mid-range both input stages work in weak
+inversion at ss, and low capacitors leave the PMOS stage's tail capacitor a
+third less charge, so the stage adds little there. The case stands in the
+pending list. The designs of the offset attempts decided faster there
+(6.17 ns at most), but none of them was kept.
 
 5. Ramp array and whole converter
 =================================
 
-The ramp array's bench (ramp_step) and the whole-converter benches have not
-been run at these crossings yet. Their results will be added in this
-section.
+The ramp array's bench, ramp_step, ran on the extracted array at the
+crossings that move its drivers and passives, with the command
+
+::
+
+    signoff sim benches/crossings.toml ramp_step --corner ss,ff_low_supply,ff_cold,ss_low_rc,ff_high_rc -j 2 --out /tmp/runs/xo_rs
+
+Its figures are given in the table below. Settling is to 0.25 LSB (row
+ramp_settle, at most 8 ns) and to 0.05 LSB (project row ramp_settle_tight,
+at most 8 ns); the strobe error is held to 0.05 LSB, the parasitic to
+118 fF and its voltage-dependent part to 12 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle (ns)
+     - Settle to 0.05 LSB (ns)
+     - Strobe error (LSB)
+     - Parasitic (fF)
+     - Swing (fF)
+   * - ss
+     - 4.57
+     - 5.53
+     - 0.0010
+     - 133.1
+     - 5.93
+   * - ff_low_supply
+     - 2.93
+     - 3.66
+     - 0.0008
+     - 121.4
+     - 2.40
+   * - ff_cold
+     - 2.71
+     - 3.30
+     - 0.0012
+     - 120.4
+     - 1.39
+   * - ss_low_rc
+     - 4.28
+     - 5.11
+     - 0.0009
+     - 128.2
+     - 5.35
+   * - ff_high_rc
+     - 3.06
+     - 3.79
+     - 0.0007
+     - 121.7
+     - 0.74
+
+Every row is met at every crossing but the ramp parasitic, which misses its
+118 fF budget here as at the sign-off corners and stands in the pending list
+with its three recorded drawings. The slowest step is at ss, so no crossing
+is slower than the sign-off corners.
+
+The whole converter ran once at ff, 1.62 V, 105 C, with the command
+
+::
+
+    signoff sim benches/crossings.toml conversion --corner ff_low_supply -j 1 --out /tmp/runs/old_conv_ffls
+
+on the extracted array, with the controller cosimulated. Its codes are
+listed in the table below, with each input's position on the converter's
+own endpoint line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Input (mV)
+     - Position p
+     - Code
+     - Error (LSB)
+   * - Locate, code 1
+     - 6.680
+     - 1.62
+     - 1
+     - 0
+   * - Locate, code 255
+     - 1103.88
+     - 250.3
+     - 250
+     - 0
+   * - Wake-up, mid-scale
+     - 562.04
+     - 127.5
+     - 127
+     - 0
+   * - Wake-up, below a row boundary
+     - 633.73
+     - 143.75
+     - 143
+     - 0
+
+The endpoint search took seven trials. The transition into code 1 lay at
+3.96 mV and into code 255 at 1124.5 mV, an LSB of 4.412 mV (a gain of 0.941
+of VREF). The code was held through both power-down pulses, and the
+smallest time from a comparator output change to the next rising clock edge
+was 6.12 ns. The rows convert, wakeup_mid and wakeup_row and the project
+rows code_held and compare_margin hold there.

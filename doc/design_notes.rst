@@ -346,54 +346,16 @@ Measurement expressions
    figures are computed in ``.control`` and the levels are set through
    ``.param``.
 
-Offset at vcm 1.1 V
-   The 3-sigma offset read 10.4 to 11.6 mV at vcm 1.1 V over tt, ss and ff,
-   above the 10 mV design target. The NMOS pair works alone there, and at
-   8 um2 its own mismatch gave most of it. Each um2 of that pair adds about
-   1.5 fF to the ramp node at ss at the top of the range, where the ramp
-   parasitic already read 109 fF. The pair is now 14 um2, drawn as two
-   fingers with a shared drain, and the PMOS pair gives up 4 um2 (30 to
-   26 um2). The offset at 1.1 V reads 8.1 to 9.4 mV, and the ramp parasitic
-   110.9 fF at ss (bench ramp_step).
-
-Crossover and reset mismatch at ff near 0 V
-   After the 0.3 um tail switch the offset at ff, vcm 0.05 V still read
-   12.4 mV. When the switch closes, the PMOS pair draws part of its channel
-   charge from pd_p and pd_n, which dip 0.6 V below ground and turn the
-   reset devices xp5 and xp6 on. The stage then reaches the crossover gates
-   with a gain of about 1.5, so the crossover devices, xp5, xp6 and the
-   latch inputs added as much as the pair's own mismatch. The crossover
-   devices are now 6 um2 in two fingers. Their gate load also holds the dip
-   to 0.45 V, which leaves xp5 and xp6 a quarter of their former weight.
-   The offset reads 9.05 mV.
-
-Slow decisions at ss near mid-range
-   With the larger NMOS pair and crossover devices the decision at 0.1 LSB
-   took 7 to 8 ns at ss, vcm 0.6 V, in runs of the decision alone. Both
-   stages work in weak inversion there, and the triode drop of the 1 um
-   wide NMOS tail, about 40 mV, cut the pair's current several times over.
-   The tail is now 1.5 um wide, the NMOS pair has a W/L of 18, and the
-   latch pull-downs and the set-reset inputs are lvt. The decision takes
-   6.01 ns at ss, vcm 0.6 V (bench comparator_kick), against 6.25 ns
-   before.
-
-Energy of the larger devices
-   The larger input devices raised the energy of a decision at tt by up to
-   a third, because the channel charge of the pairs and the charge on nd_p
-   and nd_n are drawn afresh at every decision. Both stages are now cut
-   from their tails once the latch has decided, the tail capacitor is
-   167 fF instead of 295 fF, and the common source of the NMOS stage is
-   precharged through an NMOS to a threshold below vdda. Averaged over
-   vcm 0.05, 0.6 and 1.1 V, a decision takes 605 fJ with 1 mV of overdrive
-   and 547 fJ with 200 mV, against 624 fJ and 619 fJ before (bench
-   comparator_energy, tt).
-
-Stop gate leakage
-   With 0.15 um devices throughout, the stop gate added about 0.1 uA to the
-   comparator's current in reset at ff, 105 C, which is what it draws in
-   power-down. The three devices that are off in reset are 0.25 um long,
-   and the reset current is 606 nA against 600 nA before (bench
-   comparator_energy, ff).
+Lower offset, moved decisions near 0 V at ff
+   Three designs brought the 3-sigma offset within the 10 mV design target
+   at every sign-off point on the comparator's own bench (9.4 mV at most),
+   but in the whole converter on the extracted array they moved the first
+   fine decision near 0 V at ff and at ff, 1.62 V, 105 C: code 1 shrank
+   below 0.11 LSB, a conversion at p = 1.5 read 0 or 2, and one design put
+   the wake-up conversions 0.5 LSB outside their bins. The comparator that
+   converts cleanly there was kept, and the target stays open. The three
+   designs and their runs are recorded in the document *kerbstep
+   comparator offset attempts*.
 
 1.5 Conversion deck
 -------------------
