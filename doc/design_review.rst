@@ -97,16 +97,18 @@ yet, so they stand open in the pending list.
      - medium
      - The conversion and wake-up figures come from one transient a
        corner; frame counts are set from the measured CPU time of a frame.
-     - CPU time of a frame and CI wall time in the README. The last full
-       run took 43.9 minutes, over the 30-minute aim (pending ci_time).
+     - CPU time of each bench and CI wall time in the README. Run D, the
+       last full run of .ci/run, took 22.5 minutes on 8 cores.
    * - DR9
      - A design at 12 mV true 3 sigma reaches a 20-sample estimate of
        15 mV in about 6 % of seed sets at each common mode.
      - medium
      - The comparator is designed to 10 mV at 3 sigma.
-     - Row comparator_offset. The last full run gave 5.8 to 12.4 mV, so
-       the 10 mV target is still missed at vcm 1.1 V and at ff, vcm 0.05 V
-       (pending comparator_offset_margin).
+     - Row comparator_offset. Run D gave 5.8 to 12.4 mV, so the 10 mV
+       target is still missed at vcm 1.1 V and at ff, vcm 0.05 V; three
+       designs that met it moved the converter's decisions near 0 V at ff
+       (document kerbstep comparator offset attempts; pending
+       comparator_offset_margin).
    * - DR10
      - At cap high C_hold is about 3 pF; a wide NMOS switch breaks the
        hold leakage budget at ff.
@@ -177,8 +179,9 @@ yet, so they stand open in the pending list.
        added.
      - medium
      - The endpoints are placed from the ramp minus the hold node at their
-       deciding strobes, so the deck runs 11 frames; KLU factors the
-       matrix; faults run on short benches.
+       deciding strobes, and the locate and wake-up frames serve as the
+       fixed inputs, so the deck runs 9 to 11 frames; KLU factors the
+       matrix; the powerdown deck cuts its frame at e20.
      - CPU table and CI wall time in the README.
    * - R5
      - .ci/run ran the drawn array's configuration only after the
@@ -186,7 +189,8 @@ yet, so they stand open in the pending list.
        the tail.
      - high
      - Both configurations start side by side, the array's on two cores.
-     - .ci/run; CI wall time in the README.
+     - .ci/run; run D took 22.5 minutes, the array's configuration about
+       2 minutes of it beside the converter's.
    * - R6
      - The kit draws mismatch in netlist order, so a comparator deck and
        the whole converter at one seed are different chips, and a model

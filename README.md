@@ -95,100 +95,132 @@ controller as kit-cell transistors instead.
 ## 2. Results
 
 The table gives each row of the specification with its limit and the figure
-of the run named in the last column. Every figure comes from the schematic
-(transistors with junction areas and estimated wire loads); the array is not
-drawn yet, so no figure is from an extracted layout, and the behavioural model
-is not built yet.
-
-Run A is the sign-off run of `.ci/run` on a clean clone of commit 87b1707
-(`signoff run signoff/kerbstep.toml`, corners tt, ss and ff). Run B is
-`signoff sim signoff/kerbstep.toml powerdown --corner ff` after the
-controller's clock and reset nets were buffered (design notes, section
-1.1); in run A the kit-cell controller never finished its frame, and read
-0.76 uA. With the clock running and pd high, run B reads 4.46 uA, most of it
-the clock buffers on vddd. Run C, `.ci/run` on a clean clone of commit
-a83812c, gave the same figures as run A for every row but the power-down
-current, where it gave run B's 0.58 uA. Results are the worst over the
-corners that each row names.
+of run D, the sign-off run of `.ci/run` on a clean clone of commit ab39b1f
+with an empty HOME (`signoff run` on `signoff/kerbstep.toml` and
+`signoff/ramp_array.toml`, corners tt, ss and ff). Results are the worst
+over the corners that each row names. The array is the capacitance-only
+extraction of the drawn layout in every row that simulates it; the other
+blocks are schematics with junction areas and estimated wire loads, and the
+behavioural model is not built yet. The crossings of the specification's
+ranges are recorded in `doc/crossings.rst`.
 
 | Row | Limit | Result | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Comparator offset, 3 sigma, 20 samples (vcm 0.05, 0.6, 1.1 V) | 15 mV | 12.4 mV | ff, vcm 0.05 V | schematic | A |
-| Ramp step settling to 0.25 LSB | 8 ns | 2.87 ns | ss | schematic (array not drawn) | A |
+| Comparator offset, 3 sigma, 20 samples (vcm 0.05, 0.6, 1.1 V) | 15 mV | 12.4 mV | ff, vcm 0.05 V | schematic | D |
+| Ramp step settling to 0.25 LSB | 8 ns | 4.72 ns | ss | extracted array alone (`ramp_array.toml`) | D |
 | DNL, missing codes, INL (stretch) | 0.5 LSB, 0, 0.5 LSB | not measured | | model not built | pending |
-| Wake-up, mid-scale (p = 127.5) | 1 LSB | 0 LSB | every corner | schematic (array not drawn) | A |
-| Wake-up, below a row boundary (p = 143.75) | 1 LSB | 0 LSB | every corner | schematic (array not drawn) | A |
-| Power-down current, vdda + vddd + vref, clock stopped | 5 uA | 0.58 uA | ff | schematic, controller in kit cells | B |
-| Analog and reference power at 1 MS/s | 40 uW | 16.4 uW | tt | schematic | A |
-| Whole converter at fixed inputs, tt | 1 LSB | 0 LSB | tt | schematic | A |
-| Whole converter at fixed inputs, every corner | 1 LSB | 0 LSB | every corner | schematic | A |
+| Wake-up, mid-scale (p = 127.5) | 1 LSB | 0 LSB | every corner | extracted array | D |
+| Wake-up, below a row boundary (p = 143.75) | 1 LSB | 0 LSB | every corner | extracted array | D |
+| Power-down current, vdda + vddd + vref, larger of clock stopped and running | 5 uA | 0.58 uA (0.57 uA running) | ff | extracted array, controller in kit cells | D |
+| Analog and reference power at 1 MS/s | 40 uW | 21.9 uW | tt | extracted array | D |
+| Whole converter at fixed inputs, tt | 1 LSB | 0 LSB | tt | extracted array | D |
+| Whole converter at fixed inputs, every corner | 1 LSB | 0.28 LSB | ff, p = 249.7 | extracted array | D |
 | Model agreement, logic bench, reset test, flow | | not measured | | not built | pending |
-| 2 MS/s from 100 MHz (stretch) | 1 LSB | 0 LSB | tt | schematic | A |
+| 2 MS/s from 100 MHz (stretch) | 1 LSB | 0 LSB | tt | extracted array | D |
 
-The project's own rows, from the same run, are listed in the table below.
+The drawn array's own configuration ended SIGNOFF PASS in run D: DRC clean
+in Magic's full rules and the kit's KLayout deck, LVS matched, and the
+settling row met on the extracted array (3.51, 4.72 and 2.93 ns at tt, ss
+and ff). The converter's configuration ended SIGNOFF OPEN, with only the
+rows of `signoff/pending` open. The project's own rows, from the same run,
+are listed in the table below.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
-| Sampler on-resistance, vin 0 V to 1.2 V | 12 kOhm | 2.70 kOhm | ss |
+| Sampler on-resistance, vin 0 V to 1.2 V | 12 kOhm | 2.71 kOhm | ss |
 | Sampler acquisition error after 12 cycles | 0.25 LSB | 0.0006 LSB | ff |
-| Sampler pedestal spread | 0.1 LSB | 0.027 LSB | ff |
-| Hold droop with the input stepped full scale | 0.5 LSB | 0.002 LSB | ff |
-| Ramp settling to 0.05 LSB | 8 ns | 3.20 ns | ss |
-| Ramp error at the strobe | 0.05 LSB | 0.0054 LSB | ff |
-| Ramp-node parasitic | 118 fF | 109 fF | ss |
-| Voltage-dependent part of the ramp-node parasitic | 12 fF | 9.4 fF | ss |
-| Kick residual a decision | 0.01 LSB | 0.00007 LSB | ff, vcm 0.6 V |
-| Comparator decision at 0.1 LSB overdrive | 6.5 ns | 6.25 ns | ss, vcm 0.6 V |
+| Sampler pedestal spread | 0.1 LSB | 0.024 LSB | ff |
+| Hold droop with the input stepped full scale | 0.5 LSB | 0.0018 LSB | ff |
+| Ramp settling to 0.05 LSB | 8 ns | 5.53 ns | ss |
+| Ramp error at the strobe | 0.05 LSB | 0.0010 LSB | ff |
+| Ramp-node parasitic | 118 fF | 133.1 fF (missed, pending) | ss |
+| Voltage-dependent part of the ramp-node parasitic | 12 fF | 5.9 fF | ss |
+| Unit capacitance to the ramp against the mean | 1 % | 0.29 % | ff |
+| INL of the unit capacitances alone | 0.25 LSB | 0.013 LSB | ff |
+| Kick residual a decision | 0.01 LSB | 0.00008 LSB | ff, vcm 1.1 V |
+| Comparator decision at 0.1 LSB overdrive | 6.5 ns | 6.28 ns | ss, vcm 0.6 V |
 | Unit lines miswired, and not reached | 0 | 0 and 0 | tt |
+| Code changes during and after power-down | 0 | 0 | every corner |
 | Comparator output to next clock edge | at least 3.5 ns | 4.18 ns | ss |
 
-The converter's own endpoints in run A were a transition into code 1 at
-4.20 mV (tt), 4.20 mV (ss) and 3.70 mV (ff), and an LSB of 4.498 mV,
-4.521 mV and 4.469 mV (gain 0.960, 0.965 and 0.953 of VREF). The comparator
-draws most of the 14.1 uW taken from vdda at tt, above the plan's 12 uW
-budget for it, and the 10 mV design target for its offset is missed at
-vcm 1.1 V (10.4 to 11.6 mV) and at ff, vcm 0.05 V (12.4 mV), inside the
+The converter's own endpoints in run D were a transition into code 1 at
+4.07 mV (tt), 4.25 mV (ss) and 4.37 mV (ff), and an LSB of 4.453 mV,
+4.483 mV and 4.422 mV (gain 0.950, 0.956 and 0.943 of VREF). The worst
+fixed input, 0.28 LSB outside its bin, lies near the top of the range at
+ff, where ngspice's default tolerance moves codes by up to half an LSB
+(design notes, section 1.5). The analog supply draws 15.7 uW at tt, most of
+it in the comparator, and VREF 6.2 uW, over the plan's 12 uW and 4 uW
+budgets. The comparator's offset misses its 10 mV design target at ff near
+0 V (12.4 mV) and at vcm 1.1 V (10.4 to 11.6 mV), inside the
 specification's 15 mV.
 
-The rows marked pending are listed, with their reasons, in `signoff/pending`,
-which CI prints.
+The rows marked pending, and the figures of the plan not met, are listed
+with their reasons in `signoff/pending`, which CI prints.
 
 ## 3. Set-up
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-Verilator (d_cosim), Yosys with read_slang, the SKY130 PDK in `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a `signoff run` whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that what failed is on the
-pending list.
+Verilator (d_cosim), Yosys with read_slang, Magic, Netgen and KLayout, the
+SKY130 PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
+OPEN means that what failed is on the pending list.
 
 From a fresh clone, two commands:
 
-    make sim CORNER=tt     # builds the controller and runs the whole converter
+    make sim CORNER=tt     # builds the controller and the layout, and runs the whole converter
     make test              # tests of the project's measurement code
 
-`make corners` runs the whole sign-off (`signoff run signoff/kerbstep.toml`).
-`make layout drc lvs pex`, `make model-check CORNER=ss`, `make ramp-hist` and
-`make flow` exist and exit non-zero, naming the pending row, until their parts
-are built. CI (`.ci/run`) installs pytest, builds everything from source, runs
-`make test` and `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+`make corners` runs the converter's sign-off (`signoff run
+signoff/kerbstep.toml`). `make layout` draws the array into
+`build/layout/ramp_array.gds`; `make drc`, `make lvs` and `make pex` run
+signoff's own checks on it (`signoff run signoff/ramp_array.toml --only
+drc` or `lvs`, and `signoff extract`), and `make plots` draws
+`doc/ramp_array_layout.png`. `make model-check CORNER=ss`, `make ramp-hist`
+and `make flow` exist and exit non-zero, naming the pending row, until their
+parts are built. CI (`.ci/run`) installs pytest, builds everything from
+source, runs the tests, starts `signoff run` on both configurations in
+`signoff/` side by side (the array's on two cores), and prints
+`signoff/pending`. `benches/crossings.toml` adds the crossing corners to the
+converter's configuration for runs outside CI.
 
 ## 4. Simulation cost
 
 The whole-converter decks run every frame of a corner in one transient that
-pauses after each frame to read the code and set the next input. A frame of
-the whole converter costs about 133 s of CPU at tt (run A: the conversion
-deck's 15 frames, 10 for the endpoint search, 2 wake-up and 3 fixed inputs,
-took 1992 s on one core), and about 190 s with a full-scale input (the power
-deck, 382 s for two frames). The frame counts of the decks were set from
-that cost.
+pauses after each frame to read the code and set the next input. A frame
+costs 40 to 55 s of CPU on the extracted array, most of it in the twenty or
+so time points around each clock edge, and a run took up to 1.4 times as
+long beside seven others as alone. The
+conversion deck places each endpoint from the ramp minus the hold node at
+its deciding strobe and closes it in one to three more trials, and its
+locate and wake-up frames are its fixed inputs, so it runs 9 to 11 frames
+(design notes, section 1.5).
 
-Run A, the whole of `.ci/run` on a clean clone with an empty HOME, took
-49.7 minutes of wall time on 8 cores (256 CPU minutes), and run C took
-43.9 minutes (237 CPU minutes). That is over the 30 minutes that CI aims
-at, so it stands in `signoff/pending` (key `ci_time`). The four whole-converter decks (conversion at tt, ss and ff, and
-fast_conversion) run side by side for 32 to 34 minutes, and the planted fault
-on the unit map adds 11 minutes after them.
+The table below gives the CPU seconds of each bench in run D, summed over
+its runs and with its longest run, each run on one core with up to eight
+beside it.
+
+| Bench | Runs | CPU s in all | Longest run, s |
+|---|---|---|---|
+| conversion (tt, ss, ff) | 3 | 1451 | 593 (ff, 11 frames) |
+| fast_conversion | 1 | 415 | 415 |
+| powerdown | 1 | 383 | 383 |
+| unit_map | 1 | 303 | 303 |
+| comparator_kick | 9 | 1283 | 157 |
+| comparator_offset | 180 | 784 | 8 |
+| ramp_step (converter configuration) | 3 | 126 | 45 |
+| ramp_step (array configuration) | 3 | 132 | 48 |
+| power | 1 | 88 | 88 |
+| sampler | 3 | 16 | 6 |
+| unit_weights | 3 | under 1 | under 1 |
+| Planted faults, converter (sampler at 3 corners, unit map) | 2 | about 300 wall | |
+| DRC, LVS, extraction and the layout fault | | 24 wall | |
+
+Run D took 22.5 minutes of wall time on 8 cores (89 CPU minutes): the
+converter's rows 17.1 minutes and its planted faults 5.0 minutes after
+them, while the array's configuration ended in about 2 minutes beside it.
+The longest deck, conversion at ff, took 425 s of CPU (7.1 minutes of wall
+time) when run alone on the same clone with `signoff sim
+signoff/kerbstep.toml conversion --corner ff`, against 593 s in run D.
 
 ## 5. Files
 
@@ -197,15 +229,16 @@ The files are listed in the table below.
 | Path | Contents |
 |---|---|
 | `spice/sampler.spice` | Bootstrapped transmission gate and hold capacitor |
-| `spice/ramp_array.spice` | 256 units with their drivers (generated by `scripts/gen_ramp_array.py`) |
+| `spice/ramp_array.spice` | 256 units with their drivers, decoupling and feeds (generated by `scripts/gen_ramp_array.py`) |
 | `spice/reset_switch.spice` | Ramp reset switch |
 | `spice/comparator.spice` | Double-tail comparator with output latch |
 | `spice/wire_loads.spice` | Estimated wire loads of the floating nodes |
 | `spice/kerbstep.spice` | Top level (generated by `scripts/gen_top.py`) |
-| `spice/liberty_timing.spice` | Bridge delays and edges (generated by `scripts/liberty_timing.py`) |
+| `spice/liberty_timing.spice` | Bridge delays and edges by Liberty corner (generated by `scripts/liberty_timing.py`) |
+| `layout/ramp_array.tcl` | Magic script that draws the array and its driver row |
 | `rtl/` | Controller, clock gate and d_cosim wrapper |
-| `benches/` | ngspice testbenches |
-| `scripts/` | Generators, synthesis, and the conversion figures |
-| `signoff/` | Sign-off configuration, locked limits and pending list |
+| `benches/` | ngspice testbenches and the crossing configuration |
+| `scripts/` | Generators, synthesis, the conversion figures, the unit weights and the layout plot |
+| `signoff/` | Sign-off configurations, locked limits and pending list |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, crossings, comparator offset attempts and the layout plot (generated by `make plots`) |
