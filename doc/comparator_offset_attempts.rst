@@ -30,7 +30,7 @@ The kept comparator converts the first frame at 6.68 mV (p = 1.5) to code 1
 at both corners, and the wake-up frames into their own bins. Its transition
 into code 1 at ff also moves with the frames before it, but by about 1 mV:
 it lay between 3.12 mV and 3.62 mV in one run of the conversion deck and
-between 4.12 mV and 4.62 mV in the sign-off run, whose trials came in
+between 4.12 mV and 4.62 mV in run D of the README, whose trials came in
 another order. At ff, 1.62 V, 105 C it lay between 3.71 mV and 4.21 mV.
 
 2. Attempt 1: larger NMOS pair and crossover, early stop

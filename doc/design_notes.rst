@@ -113,7 +113,8 @@ Wake-up two cycles early in cosimulation
    quarter cycle after the start. Silicon takes the reset from its level.
 
 Power-down deck over its time budget
-   On the extracted array the powerdown deck took 727 s at ff, over the
+   On the extracted array, ``signoff sim signoff/kerbstep.toml powerdown
+   --corner ff`` took 727 s, over the
    8 minutes that a deck may take alone. Its kit-cell controller and decode
    gates make 38,080 equations, so every clocked cycle costs about 6 s, and
    most of them were the full frame run before pd. pd now cuts that frame at
@@ -125,7 +126,8 @@ Power-down deck over its time budget
 
 Device bypass moved the top endpoint
    ngspice's device bypass (``.option bypass=1``) cut the fifteen-frame
-   conversion deck from 539 s to 328 s at tt with the same codes, but at ff
+   conversion deck from 539 s to 328 s at tt with the same codes (``signoff
+   sim signoff/kerbstep.toml conversion``, schematic array), but at ff
    the transition into code 255 moved from 1.1388 V to 1.1373 V (0.33 LSB),
    a trial code changed at ss, and the power-down current read 6 % high
    with 36 nA of false vref current. Bypass was dropped. KLU alone gave
@@ -432,7 +434,9 @@ CPU time of the endpoint search
    now runs 9 to 11 frames instead of 15.
 
 Codes near full scale moved by the tolerance at ff
-   On the extracted array at ff, inputs at p = 252.5, 253.5 and 254.5 on the
+   In ``signoff sim signoff/kerbstep.toml conversion --corner ff`` with a
+   deck whose fixed inputs were moved to the top of the range, on the
+   extracted array, inputs at p = 252.5, 253.5 and 254.5 on the
    converter's own endpoint line converted to 253, 254 and 255, half an LSB
    outside their bins, while 250.5 and 251.5 converted into theirs, and
    1.1261 V gave 254 in the endpoint search where 1.1241 V gave 255 a few
