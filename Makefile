@@ -11,15 +11,16 @@ TT_LIB   := $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL      := rtl/kerbstep_ctrl.sv rtl/kerbstep_clock_gate.sv
 COSIM    := build/cosim/kerbstep_cosim.so
 GATES    := build/synth/kerbstep_ctrl_gates.spice
+MODEL    := build/model/kerbstep_model_tb
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY    := signoff/ramp_array.toml
 GDS      := build/layout/ramp_array.gds
 PLOT     := doc/ramp_array_layout.png
 
-.PHONY: all cosim synth generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
+.PHONY: all cosim synth model generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
-all: cosim synth layout
+all: cosim synth model layout
 
 # ------------------------------------------------------------------------------
 # Controller builds
@@ -43,6 +44,22 @@ $(GATES): $(RTL) scripts/synth.tcl scripts/netlist_to_spice.py
 	TMPDIR=/tmp yosys -c scripts/synth.tcl -- $(TT_LIB) build/synth > build/synth/yosys.log 2>&1 \
 	    || { tail -20 build/synth/yosys.log; exit 1; }
 	$(PYTHON) scripts/netlist_to_spice.py build/synth/kerbstep_ctrl.json $@
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: $(MODEL)
+
+# Verilator's timing mode runs the model's delays; lint warnings are left to
+# the controller's own builds
+$(MODEL): $(RTL) model/kerbstep_model.sv model/kerbstep_model_tb.sv
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+	    --top-module kerbstep_model_tb -Mdir build/model/obj \
+	    $(RTL) model/kerbstep_model.sv model/kerbstep_model_tb.sv \
+	    > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vkerbstep_model_tb $@
 
 # ------------------------------------------------------------------------------
 # Generated sources, committed with their generators
