@@ -111,17 +111,18 @@ $(PLOT): layout/ramp_array.tcl scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $(GDS) $@
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Model benches
 # ------------------------------------------------------------------------------
 
-model-check:
-	@echo "make model-check: the behavioural model is not built yet (signoff/pending: model)"; exit 1
+model-check: all
+	signoff sim $(CONFIG) model_check --corner $(CORNER)
 
-ramp-hist:
-	@echo "make ramp-hist: the model's code histogram is not built yet (signoff/pending: model)"; exit 1
-
-flow:
-	@echo "make flow: the controller's OpenROAD flow is not built yet (signoff/pending: flow)"; exit 1
+# the histogram of the typical corner's nominal run, drawn for the datasheet
+ramp-hist: all
+	rm -rf build/ramp_hist
+	signoff sim $(CONFIG) linearity --corner tt --out build/ramp_hist
+	$(PYTHON) scripts/plot_linearity.py build/ramp_hist/spec/linearity/*/linearity.csv \
+	    doc/linearity.png --title "Model, typical corner, extracted array"
 
 clean:
 	rm -rf build
