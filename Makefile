@@ -12,15 +12,16 @@ RTL      := rtl/kerbstep_ctrl.sv rtl/kerbstep_clock_gate.sv
 COSIM    := build/cosim/kerbstep_cosim.so
 GATES    := build/synth/kerbstep_ctrl_gates.spice
 MODEL    := build/model/kerbstep_model_tb
+LOGIC    := build/logic/logic_bench
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY    := signoff/ramp_array.toml
 GDS      := build/layout/ramp_array.gds
 PLOT     := doc/ramp_array_layout.png
 
-.PHONY: all cosim synth model generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
+.PHONY: all cosim synth model logic generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
-all: cosim synth model layout
+all: cosim synth model logic layout
 
 # ------------------------------------------------------------------------------
 # Controller builds
@@ -60,6 +61,20 @@ $(MODEL): $(RTL) model/kerbstep_model.sv model/kerbstep_model_tb.sv
 	    $(RTL) model/kerbstep_model.sv model/kerbstep_model_tb.sv \
 	    > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/Vkerbstep_model_tb $@
+
+# ------------------------------------------------------------------------------
+# Controller bench around the model
+# ------------------------------------------------------------------------------
+
+logic: $(LOGIC)
+
+$(LOGIC): $(RTL) model/kerbstep_model.sv benches/logic_bench.sv
+	rm -rf build/logic/obj && mkdir -p build/logic
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+	    --top-module logic_bench -Mdir build/logic/obj \
+	    $(RTL) model/kerbstep_model.sv benches/logic_bench.sv \
+	    > build/logic/verilator.log 2>&1 || { tail -20 build/logic/verilator.log; exit 1; }
+	cp build/logic/obj/Vlogic_bench $@
 
 # ------------------------------------------------------------------------------
 # Generated sources, committed with their generators
