@@ -32,6 +32,33 @@ rvref   vref_pin   vref   1
 vhost   vhost      0  {vdd}
 
 *------------------------------------------------------------------------------
+* Converter
+*------------------------------------------------------------------------------
+
+* first among the kit's devices, so that a seed draws the same mismatch for
+* its core here as in a block deck of the core alone
+
+xdut vin vref vdda vddd 0 clk rst_n pd start
++ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 done ready kerbstep
+
+* host inputs
+ccode_0  code_0  0  2f
+ccode_1  code_1  0  2f
+ccode_2  code_2  0  2f
+ccode_3  code_3  0  2f
+ccode_4  code_4  0  2f
+ccode_5  code_5  0  2f
+ccode_6  code_6  0  2f
+ccode_7  code_7  0  2f
+cdone    done    0  2f
+cready   ready   0  2f
+
+* code as a number, for the measurements only
+bcode   code_value  0  v = u(v(code_0)-{vdd/2}) + 2*u(v(code_1)-{vdd/2}) + 4*u(v(code_2)-{vdd/2})
++ + 8*u(v(code_3)-{vdd/2}) + 16*u(v(code_4)-{vdd/2}) + 32*u(v(code_5)-{vdd/2})
++ + 64*u(v(code_6)-{vdd/2}) + 128*u(v(code_7)-{vdd/2})
+
+*------------------------------------------------------------------------------
 * Clock and controls
 *------------------------------------------------------------------------------
 
@@ -57,27 +84,3 @@ xstart_drv  start_src  0  0  vhost  vhost  start  sky130_fd_sc_hd__buf_2
 * set between frames by the deck's measurement block
 vvin    vin_src    0  dc {vin_0}
 rvin    vin_src    vin  1k
-
-*------------------------------------------------------------------------------
-* Converter
-*------------------------------------------------------------------------------
-
-xdut vin vref vdda vddd 0 clk rst_n pd start
-+ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 done ready kerbstep
-
-* host inputs
-ccode_0  code_0  0  2f
-ccode_1  code_1  0  2f
-ccode_2  code_2  0  2f
-ccode_3  code_3  0  2f
-ccode_4  code_4  0  2f
-ccode_5  code_5  0  2f
-ccode_6  code_6  0  2f
-ccode_7  code_7  0  2f
-cdone    done    0  2f
-cready   ready   0  2f
-
-* code as a number, for the measurements only
-bcode   code_value  0  v = u(v(code_0)-{vdd/2}) + 2*u(v(code_1)-{vdd/2}) + 4*u(v(code_2)-{vdd/2})
-+ + 8*u(v(code_3)-{vdd/2}) + 16*u(v(code_4)-{vdd/2}) + 32*u(v(code_5)-{vdd/2})
-+ + 64*u(v(code_6)-{vdd/2}) + 128*u(v(code_7)-{vdd/2})

@@ -14,6 +14,9 @@ module logic_bench;
   localparam int  EdgeLast   = 49;
   localparam int  Reported   = 20;
 
+  // input positions in a row for the late file, in LSB above its first level
+  localparam real LateOffsets [9] = '{0.1, 0.9, 1.1, 1.5, 1.9, 7.1, 7.9, 15.1, 15.9};
+
   // ---------------------------------------------------------------------------
   // Model
   // ---------------------------------------------------------------------------
@@ -42,7 +45,7 @@ module logic_bench;
     string path, line, key;
     int    file, index, fields, units;
     real   value, unit_first, unit_sum, ramp_par, strobe_delay;
-    real   delay_low, delay_high;
+    real   delay_low, delay_high, delay_small, delay_large;
     real   sampled [2][5];
     bit    ideal;
 
@@ -60,6 +63,8 @@ module logic_bench;
     strobe_delay = -1.0;
     delay_low    = 1e9;
     delay_high   = -1.0;
+    delay_small  = 1e9;
+    delay_large  = -1.0;
     while ($fgets(line, file) != 0) begin
       if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
         continue;
@@ -81,6 +86,10 @@ module logic_bench;
       end else if (key == "cmp_delay_ns") begin
         delay_low  = value < delay_low ? value : delay_low;
         delay_high = value > delay_high ? value : delay_high;
+        if (index % 4 == 0)
+          delay_small = value < delay_small ? value : delay_small;
+        else
+          delay_large = value > delay_large ? value : delay_large;
       end else if (key == "ramp_par_slope_ff_v" || key == "cmp_offset_mv"
                    || key == "kick_ramp_fc" || key == "kick_hold_fc") begin
         ideal &= value == 0.0;
@@ -96,14 +105,16 @@ module logic_bench;
       $fatal(1, "logic_bench: %s is not an ideal parameter file", path);
     lsb = Reference*unit_first/(unit_sum + ramp_par);
 
-    // a decision is on time when it resolves within the low half, and late
-    // when it resolves after the capture edge but before the next strobe
+    // A decision is on time when it resolves within the low half. In the late
+    // file only the smallest overdrive's delays pass the capture edge, so
+    // decisions within about 0.28 LSB of the ramp are lost and the rest are
+    // on time.
     if (strobe_delay + delay_high < Period/2.0 - 1.0)
       late = 1'b0;
-    else if (strobe_delay + delay_low > Period/2.0 + 1.0 && delay_high < Period - 1.0)
+    else if (strobe_delay + delay_small > Period/2.0 + 5.0 && strobe_delay + delay_large < Period/2.0 - 5.0)
       late = 1'b1;
     else
-      $fatal(1, "logic_bench: decisions of %s resolve neither on time nor one edge late", path);
+      $fatal(1, "logic_bench: decisions of %s are neither all on time nor lost only at small overdrive", path);
     $display("lsb_mv = %.6f", 1000.0*lsb);
   end
 
@@ -117,7 +128,6 @@ module logic_bench;
   int step_backs    = 0;
   int cut_frames    = 0;
   int wakeups       = 0;
-  int early_wakeups = 0;
   int repeated_done = 0;
   int code_frames [Units];
 
@@ -149,38 +159,28 @@ module logic_bench;
     return level > 255 ? 255 : level;
   endfunction
 
-  // A decision one edge late pairs each level with the decision on the level
-  // before it. At e15 the controller acts on the decision left by the last
-  // frame, then on each coarse row one row late: K tripping rows step back to
-  // K rows and unit 0 of row K, already above the input, whose decision is
-  // taken to be that of K+1 rows, a trip. The code is then 16K, or 255 from
-  // 240 LSB up. A previous decision of 1 steps back at once to unit 0 of row
-  // 0, and gives code 0 when 32 units trip and 31 when they do not.
-  function automatic int late_code(input real input_v, input bit previous);
-    int rows;
+  // A lost decision leaves the one before it. Inputs sit 0.1, 0.5 or 0.9 LSB
+  // above a level, so only the strobe on the level next to the input is
+  // lost. Its predecessor is the level below (no trip), except on the first
+  // fine level of a row, which follows the speculative coarse strobe (a
+  // trip). So 0.9 LSB above a level reads one code high and 0.1 LSB above
+  // the first unit of a row one code low.
+  function automatic int late_code(input real input_v);
+    real position, fraction;
+    int  floor_level;
 
-    if (previous)
-      return above(32, input_v) ? 0 : 31;
-    if (!above(240, input_v))
+    position = input_v/lsb;
+    if (position < 0.0)
+      return 0;
+    floor_level = $rtoi(position);
+    fraction    = position - floor_level;
+    if (floor_level >= 255)
       return 255;
-    rows = 1;
-    while (!above(16*rows, input_v))
-      rows++;
-    return 16*rows;
-  endfunction
-
-  // decision of the last strobe, which the next frame starts from
-  function automatic bit late_last_decision(input real input_v, input bit previous);
-    int rows;
-
-    if (previous)
-      return above(32, input_v) ? above(2, input_v) : above(31, input_v);
-    if (!above(240, input_v))
-      return above(256, input_v);
-    rows = 1;
-    while (!above(16*rows, input_v))
-      rows++;
-    return above(16*rows + 2, input_v);
+    if (fraction > 0.8)
+      return floor_level % 16 == 0 ? floor_level : floor_level + 1;
+    if (fraction < 0.2)
+      return floor_level % 16 == 1 ? floor_level - 1 : floor_level;
+    return floor_level;
   endfunction
 
   // Raised units after each edge, from the frame table: one row a cycle from
@@ -208,22 +208,16 @@ module logic_bench;
   // ---------------------------------------------------------------------------
 
   // Inputs are taken at the rising edge (the bench never moves them there)
-  // and outputs at the falling edge, where they are settled.
-  //
-  // pd released while clk is high raises the macro's gated clock at once,
-  // together with the synchroniser's reset release, so the synchroniser may
-  // take that edge as its first. A frame may then start at the third edge
-  // of clk, and ready rise at the second.
-  bit  run_edge, start_edge, pd_edge;
-  bit  early_allowed    = 1'b0;
+  // and outputs at the falling edge, where they are settled. pd released in
+  // the high half gives no gated edge until the next full cycle, so the
+  // fourth edge after release holds in either half.
+  bit  run_edge, start_edge;
   bit  ready_before     = 1'b0;
   int  since_release    = 0;
   int  position         = -1;
   int  frames_started   = 0;
   int  frames_ended     = 0;
   int  wake_edge        = 0;
-  bit  previous_known   = 1'b0;
-  bit  previous_decision;
   real frame_input;
   int  raised [EdgeLast+1];
   logic [7:0] code_held = 8'd0;
@@ -232,7 +226,6 @@ module logic_bench;
   always @(posedge clk) begin
     run_edge   = rst_n === 1'b1 && pd === 1'b0;
     start_edge = start === 1'b1;
-    pd_edge    = pd !== 1'b0;
   end
 
   always @(negedge clk) begin
@@ -243,17 +236,13 @@ module logic_bench;
 
     // the edge just passed
     since_release = run_edge ? since_release + 1 : 0;
-    if (!run_edge)
-      early_allowed = 1'b0;
-    if (pd_edge && run_now)
-      early_allowed = 1'b1;
     if (run_edge && ready_before && start_edge) begin
       if (position >= 0 && position < EdgeLast)
         fail($sformatf("a frame started at e%0d of the last", position));
       position  = 0;
       wake_edge = since_release;
       frames_started++;
-      if (since_release < (early_allowed ? 3 : 4))
+      if (since_release < 4)
         fail($sformatf("a frame started %0d edges after release", since_release));
     end else if (run_edge && position >= 0) begin
       position = position == EdgeLast ? -1 : position + 1;
@@ -262,7 +251,6 @@ module logic_bench;
       if (position < EdgeResult) begin
         cut_frames++;
         frames_ended++;
-        previous_known = 1'b0;
       end
       position = -1;
     end
@@ -274,7 +262,7 @@ module logic_bench;
     // done, ready and code
     if (done !== (position == EdgeResult))
       fail($sformatf("done %b at frame position %0d", done, position));
-    synced = since_release >= 3 || (early_allowed && since_release == 2 && ready === 1'b1);
+    synced = since_release >= 3;
     if (ready !== (run_now && synced && (position < 0 || position == EdgeLast)))
       fail($sformatf("ready %b at frame position %0d, %0d edges after release",
                      ready, position, since_release));
@@ -285,28 +273,18 @@ module logic_bench;
     end else if (position == EdgeResult) begin
       frames++;
       frames_ended++;
-      if (late && !previous_known) begin
-        code_held = code;
-      end else begin
-        expected = late ? late_code(frame_input, previous_decision) : ideal_code(frame_input);
-        codes_checked++;
-        if (code !== expected[7:0])
-          fail($sformatf("code %0d for %.6f V, expected %0d", code, frame_input, expected));
-        else
-          code_frames[expected]++;
-        if (code === code_held && code_last_frame >= 0)
-          repeated_done++;
-        code_held = code;
-      end
+      expected = late ? late_code(frame_input) : ideal_code(frame_input);
+      codes_checked++;
+      if (code !== expected[7:0])
+        fail($sformatf("code %0d for %.6f V, expected %0d", code, frame_input, expected));
+      else
+        code_frames[expected]++;
+      if (code === code_held && code_last_frame >= 0)
+        repeated_done++;
+      code_held = code;
       code_last_frame = int'(code);
-      if (late) begin
-        // over full scale the last decision is 0, and below 1 LSB it is 1,
-        // whatever the frame started from
-        previous_decision = late_last_decision(frame_input, previous_known ? previous_decision : 1'b0);
-        previous_known    = previous_known || !above(256, frame_input) || above(1, frame_input);
-      end else begin
+      if (!late)
         check_raised(frame_input);
-      end
     end else if (code !== code_held) begin
       fail($sformatf("code moved from %0d to %0d at frame position %0d", code_held, code, position));
       code_held = code;
@@ -370,7 +348,6 @@ module logic_bench;
   task automatic cut_and_wake(input real cut_v, input int at, input bit by_reset,
                               input bit assert_high, input bit release_high, input real next_v);
     int  started;
-    bit  early;
 
     high_half();
     start = 1'b1;
@@ -393,11 +370,8 @@ module logic_bench;
     rst_n   = 1'b1;
     pd      = 1'b0;
     convert(next_v);
-    early = release_high && !by_reset && wake_edge == 3;
-    if (frames_started != started + 1 || (wake_edge != 4 && !early))
+    if (frames_started != started + 1 || wake_edge != 4)
       fail($sformatf("first frame after release at edge %0d", wake_edge));
-    else if (early)
-      early_wakeups++;
     else
       wakeups++;
     finish_frames();
@@ -424,7 +398,6 @@ module logic_bench;
       $display("step_backs = %0d", step_backs);
       $display("cut_frames = %0d", cut_frames);
       $display("wakeups = %0d", wakeups);
-      $display("early_wakeups = %0d", early_wakeups);
     end
     $display("repeated_done = %0d", repeated_done);
     $display("failures = %0d", failures);
@@ -510,23 +483,14 @@ module logic_bench;
     low_half();
     rst_n = 1'b1;
 
-    // over full scale, which leaves the comparator at 0 whatever it held
-    convert(1.3);
-    for (int row = 0; row < 16; row++) begin
-      convert((16*row + 3.5)*lsb);
-      convert((16*row + 12.5)*lsb);
-    end
+    // near every kind of level in each row, then the range ends
+    for (int row = 0; row < 16; row++)
+      foreach (LateOffsets[index])
+        convert((16*row + LateOffsets[index])*lsb);
     convert(-0.05);
-    convert(1.3);
-    repeat (4)
-      convert(100.5*lsb);
+    convert((Units + 0.5)*lsb);
     repeat (3)
-      convert(20.5*lsb);
-    convert(1.5*lsb);
-    convert(0.5*lsb);
-    convert(1.3);
-    convert(250.5*lsb);
-    convert(245.5*lsb);
+      convert(100.9*lsb);
     finish_frames();
   endtask
 

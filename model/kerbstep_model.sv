@@ -172,10 +172,16 @@ module kerbstep_model (
   logic         smp, rst, comp_en;
   logic [15:0]  row, unit;
   logic [255:0] u_b;
-  logic         clk_gated;
+  logic         clk_gated, clk_enable;
 
-  // the macro stops its clock ahead of the buffer tree in power-down
-  assign clk_gated = clk & ~pd;
+  // The macro stops its clock ahead of the buffer tree in power-down. The
+  // gate's latch is open only while clk is low, as in the kit's dlclkp cell.
+  always_latch begin
+    if (!clk)
+      clk_enable = ~pd;
+  end
+
+  assign clk_gated = clk & clk_enable;
 
   kerbstep_ctrl ctrl (
     .clk(clk_gated), .rst_n, .pd, .start, .cmp, .code, .done, .ready,
@@ -378,17 +384,21 @@ module kerbstep_model (
     return (1.0 - weight)*delay_at(level, overdrive_mv) + weight*delay_at(level+1, overdrive_mv);
   endfunction
 
-  // The output latch holds the last decision until a new one resolves, so a
-  // decision that is late at the capture edge is captured as the previous one.
-  // A new strobe supersedes a decision that has not yet resolved.
-  int  strobes;
+  // The output latch holds the last decision until a new one resolves. The
+  // comparator resets at the capture edge, so a decision that has not
+  // resolved by then is lost and the previous one is captured.
+  int  strobes, captures;
   real ramp_strobe, hold_strobe, overdrive_mv, delay_ns;
   logic decision;
 
   initial begin
-    cmp     = 1'b0;
-    strobes = 0;
+    cmp      = 1'b0;
+    strobes  = 0;
+    captures = 0;
   end
+
+  always @(posedge clk_gated)
+    captures++;
 
   always @(negedge clk_gated) begin
     if (comp_en) begin
@@ -407,7 +417,7 @@ module kerbstep_model (
       ramp_to         = ramp_solve(ramp_raised_ff, ramp_charge_fc);
       step_time       = $realtime;
 
-      resolve(strobes, decision, delay_ns);
+      resolve(strobes, captures, decision, delay_ns);
     end
   end
 
@@ -420,11 +430,11 @@ module kerbstep_model (
     return sum;
   endfunction
 
-  task automatic resolve(input int strobe, input logic value, input real delay);
+  task automatic resolve(input int strobe, input int capture, input logic value, input real delay);
     fork
       begin
         #(delay);
-        if (strobe == strobes)
+        if (strobe == strobes && capture == captures)
           cmp = value;
       end
     join_none

@@ -117,10 +117,16 @@ def macro(name, controller):
     codes = " ".join(f"code_{bit}" for bit in range(8))
     lines = ruled(f"Macro {name}")
     lines += [f".subckt {name} {ports}", f"+ {codes} done ready", "",
+              "* The core comes first, so that its devices take the first mismatch draws of",
+              "* a seed here and in the block decks that instantiate it alone.",
+              *wrap(["xcore vin vref vdda vddd vss clk_i smp_d rst_d comp_en_d cmp", *unit_lines("u_b_"),
+                     "kerbstep_core"]), "",
               "* Clock root. The clock is stopped here in power-down, ahead of every buffer,",
-              "* so that a host that leaves it running sees only leakage; the clock enters",
-              "* on B, which switches no inner node of the gate while A_N is high.",
-              "xclk_gate   pd     clk  vss  vss  vddd  vddd  clk_g  sky130_fd_sc_hd__and2b_1",
+              "* so that a host that leaves it running sees only leakage. The gate's latch",
+              "* is open only while clk is low, so a pd released in the high half gives no",
+              "* edge until the next full cycle and the synchroniser's reset is long removed.",
+              "xpd_inv     pd     vss  vss  vddd  vddd  pd_n   sky130_fd_sc_hd__inv_1",
+              "xclk_gate   clk    pd_n vss  vss  vddd  vddd  clk_g  sky130_fd_sc_hd__dlclkp_1",
               "xclk_buf    clk_g  vss  vss  vddd  vddd  clk_i  sky130_fd_sc_hd__clkbuf_4", ""]
     if controller == "cosim":
         lines += wrap(["xcontrol clk_i rst_n pd start cmp smp_d rst_d comp_en_d", codes, "done ready",
@@ -130,8 +136,6 @@ def macro(name, controller):
         lines += wrap(["xcontrol clk_i rst_n pd start cmp", codes, "done ready smp_d rst_d comp_en_d",
                        *(f"row_{bit}" for bit in range(16)), *(f"unit_{bit}" for bit in range(16)),
                        *unit_lines("u_b_"), "vddd vss kerbstep_ctrl_gates"])
-    lines += [""]
-    lines += wrap(["xcore vin vref vdda vddd vss clk_i smp_d rst_d comp_en_d cmp", *unit_lines("u_b_"), "kerbstep_core"])
     lines += ["", f".ends {name}", ""]
     return lines
 
