@@ -133,6 +133,18 @@ Device bypass moved the top endpoint
    with 36 nA of false vref current. Bypass was dropped. KLU alone gave
    exactly the codes and levels of the default solver at ss and ff.
 
+First frame an edge early after a release in the high half
+   The logic bench released pd while clk was high and saw the first frame
+   start at the third edge, with ready at the second. The and2b gate at
+   the clock input passed the rest of that high half at once, as a rising
+   edge at the moment the synchroniser left its reset, and the synchroniser
+   took it as its first edge. In silicon the outcome would rest on the
+   removal time of its flops. The gate is now the kit's latched clock gate
+   (sky130_fd_sc_hd__dlclkp_1, enabled by pd through an inverter), whose
+   latch opens only while clk is low, so no edge passes before the next full
+   cycle. The bench now holds every release, in either half, to the fourth
+   edge, and fails the and2b gate.
+
 1.2 Sampler
 -----------
 
