@@ -137,7 +137,7 @@ ramp-hist: all
 	rm -rf build/ramp_hist
 	signoff sim $(CONFIG) linearity --corner tt --out build/ramp_hist
 	$(PYTHON) scripts/plot_linearity.py build/ramp_hist/spec/linearity/*/linearity.csv \
-	    doc/linearity.png --title "Model, typical corner, extracted array"
+	    doc/linearity.png --transfer doc/transfer.png --title "Model, typical corner, extracted array"
 
 clean:
 	rm -rf build

@@ -34,11 +34,12 @@ def main():
     figures = model_runs.linearity(start, step, codes)
 
     with open(folder / "linearity.csv", "w") as table:
-        table.write("code,hits,dnl_lsb,inl_lsb\n")
+        table.write("code,hits,transition_v,dnl_lsb,inl_lsb\n")
         for code in range(model_runs.CODES):
             dnl = figures["dnl"][code - 1] if 1 <= code <= 254 else ""
             inl = figures["inl"][code - 1] if code >= 1 else ""
-            table.write(f"{code},{figures['hits'][code]},{dnl},{inl}\n")
+            edge = f"{figures['transitions'][code]:.7f}" if code >= 1 else ""
+            table.write(f"{code},{figures['hits'][code]},{edge},{dnl},{inl}\n")
 
     print(f"model_lsb_mv = {1000 * figures['lsb']:.5f}")
     print(f"transition_1_mv = {1000 * figures['transition_1']:.4f}")

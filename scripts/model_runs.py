@@ -100,6 +100,7 @@ def linearity(start, step, codes):
         "dnl_lsb": max(abs(value) for value in dnl),
         "inl_lsb": max(abs(value) for value in inl),
         "missing_codes": sum(1 for count in hits[1:CODES - 1] if count == 0),
+        "transitions": transition,
         "transition_1": transition[1],
         "transition_255": transition[CODES - 1],
     }
