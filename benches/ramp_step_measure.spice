@@ -2,7 +2,7 @@
 * ramp_step_measure.spice  ramp step settling and parasitic figures
 *------------------------------------------------------------------------------
 
-* The lists below follow the step sequence of benches/ramp_step.sp, and
+* The lists below follow the step sequence of benches/ramp_step_bench.inc, and
 * v(unit_cap) carries the kit's unit capacitance in fF.
 
 .control
