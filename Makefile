@@ -18,6 +18,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY    := signoff/ramp_array.toml
 GDS      := build/layout/ramp_array.gds
 PLOT     := doc/ramp_array_layout.png
+STEP_PNG := doc/ramp_step.png
+WAKE_PNG := doc/wakeup_frame.png
 
 .PHONY: all cosim synth model logic generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
@@ -119,11 +121,27 @@ lvs: layout
 pex: layout
 	signoff extract $(ARRAY) ramp_array
 
-plots: $(PLOT)
+plots: $(PLOT) $(STEP_PNG) $(WAKE_PNG)
 
 $(PLOT): layout/ramp_array.tcl scripts/plot_layout.py
 	$(MAKE) layout
 	$(PYTHON) scripts/plot_layout.py $(GDS) $@
+
+# ------------------------------------------------------------------------------
+# Datasheet waveforms
+# ------------------------------------------------------------------------------
+
+# Both are simulated afresh on every call, because they rest on every block,
+# the drawn array and the kit rather than on a few listed files.
+$(STEP_PNG): all
+	rm -rf build/plots/ramp_step
+	signoff sim benches/array_plots.toml ramp_step_plot --corner tt --out build/plots/ramp_step -j 1
+	$(PYTHON) scripts/plot_ramp_step.py build/plots/ramp_step/spec/ramp_step_plot/tt/ramp_step.txt $@
+
+$(WAKE_PNG): all
+	rm -rf build/plots/wakeup
+	signoff sim benches/converter_plots.toml wakeup_plot --corner tt --out build/plots/wakeup -j 1
+	$(PYTHON) scripts/plot_wakeup.py build/plots/wakeup/spec/wakeup_plot/tt/wakeup_frame.txt $@
 
 # ------------------------------------------------------------------------------
 # Model benches
