@@ -36,7 +36,7 @@ vhost   vhost      0  {vdd}
 *------------------------------------------------------------------------------
 
 * first among the kit's devices, so that a seed draws the same mismatch for
-* its core here as in a block deck of the core alone
+* its blocks here as in the block decks of the behavioural model
 
 xdut vin vref vdda vddd 0 clk rst_n pd start
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 done ready kerbstep

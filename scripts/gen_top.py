@@ -39,6 +39,16 @@ def core():
     lines += wrap([".subckt kerbstep_core vin reference vdda vddd vss clk_i smp_d rst_d comp_en_d cmp", *unit_lines("u_b_")])
     lines += [
         "",
+        "* A seed draws each device's mismatch in netlist order, so the blocks come",
+        "* first, in the order of the block decks that instantiate them before",
+        "* anything else: comparator, sampler, reset switch, array.",
+        "xcomparator ramp  vhold  comp_clk  cmp  vdda  vss  comparator",
+        "xsampler    vin  vhold  smp_a  vdda  vss  sampler",
+        "xreset      ramp  rst_a  vss  reset_switch",
+    ]
+    lines += wrap(["xarray ramp", *unit_lines("u_b_"), "reference vss ramp_array"])
+    lines += [
+        "",
         "* control buffers",
         "xsmp_buf    smp_d      vss  vss  vddd  vddd  smp_a       sky130_fd_sc_hd__buf_2",
         "xrst_buf    rst_d      vss  vss  vddd  vddd  rst_a       sky130_fd_sc_hd__buf_2",
@@ -46,13 +56,7 @@ def core():
         "* comparator clock: low half of clk while enabled",
         "xcomp_gate  clk_i  comp_en_d  vss  vss  vddd  vddd  comp_clk_n  sky130_fd_sc_hd__nor2b_1",
         "xcomp_buf   comp_clk_n  vss  vss  vddd  vddd  comp_clk    sky130_fd_sc_hd__clkbuf_4",
-        "",
-        "* blocks",
-        "xsampler    vin  vhold  smp_a  vdda  vss  sampler",
-        "xreset      ramp  rst_a  vss  reset_switch",
-        "xcomparator ramp  vhold  comp_clk  cmp  vdda  vss  comparator",
     ]
-    lines += wrap(["xarray ramp", *unit_lines("u_b_"), "reference vss ramp_array"])
     lines += [
         "",
         "* wiring estimate",
@@ -117,8 +121,8 @@ def macro(name, controller):
     codes = " ".join(f"code_{bit}" for bit in range(8))
     lines = ruled(f"Macro {name}")
     lines += [f".subckt {name} {ports}", f"+ {codes} done ready", "",
-              "* The core comes first, so that its devices take the first mismatch draws of",
-              "* a seed here and in the block decks that instantiate it alone.",
+              "* The core comes first, so that its blocks take the first mismatch draws of",
+              "* a seed, as they do in the block decks of the behavioural model.",
               *wrap(["xcore vin vref vdda vddd vss clk_i smp_d rst_d comp_en_d cmp", *unit_lines("u_b_"),
                      "kerbstep_core"]), "",
               "* Clock root. The clock is stopped here in power-down, ahead of every buffer,",
