@@ -145,6 +145,19 @@ First frame an edge early after a release in the high half
    cycle. The bench now holds every release, in either half, to the fourth
    edge, and fails the and2b gate.
 
+Same seed, other devices
+   A block deck with the comparator alone drew other mismatch for it than
+   the whole converter at the same seed (delvto of one input device,
+   printed with ``show``, -2.14 mV against -1.75 mV at tt, seed 5). ngspice
+   draws a seed's values in netlist order, but every resistor model that
+   an R element names (the array's metal feeds, res_generic_m2) takes its
+   draws first, wherever the element stands. The core now instantiates its
+   comparator, sampler, reset switch and array first, in that order, the
+   converter bench places the macro before its host drivers, and every
+   block deck instantiates the same blocks in the same order ahead of
+   anything else and names res_generic_m2 once. The comparator and sampler
+   devices then printed the converter's values exactly.
+
 1.2 Sampler
 -----------
 
