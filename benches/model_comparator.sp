@@ -54,7 +54,8 @@ xstrobe_buf  strobe_g  vss  vss  vddd  vddd  strobe_i  sky130_fd_sc_hd__clkbuf_4
 * Comparators with their clock gates and buffers
 *------------------------------------------------------------------------------
 
-* Inputs through 1 kOhm onto 2.4 pF each, at vcm +- vd/2
+* Inputs through 1 kOhm onto 2.4 pF each, at vcm +- vd/2. The difference
+* steps of the timing deck stay at zero here (timed = 0).
 .subckt slice clk_i out vdda vddd vss vcm=0.6 vd=0 timed=0
 .param s = {timed/2}
 vpos     pos_src  0        {vcm + vd/2}

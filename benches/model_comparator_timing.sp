@@ -7,7 +7,9 @@ model_comparator_timing testbench
 * offset_0, offset_3 and offset_6 (V) are the offsets that
 * model_comparator.sp found for the comparators at 0.05, 0.6 and 1.1 V.
 * Those three and the clock roots come first, exactly as there, so that a
-* sample gives them the same devices.
+* sample gives them the same devices. Comparators with other devices would
+* miss the 0.45 mV decisions, and a decision that does not toggle within
+* its evaluation is refused.
 
 .param od_0 = 0.45m
 .param od_1 = 2m

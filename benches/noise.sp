@@ -60,6 +60,8 @@ xramp        ramp  vss  sky130_fd_pr__cap_mim_m3_1  w=34  l=34
 * outputs at vdda, PMOS-stage outputs at vss, tail capacitor at vdda. The
 * copy xheld is held in that state by sense sources on its inner nodes, and
 * the current noise into them, referred to the input, is each pair's noise.
+* Its inputs are ideal, so that only the comparator's own noise is referred
+* to them.
 vdiff    diff  0  dc 0 ac 1
 epos     inp  0  value={vcm + 0.5*v(diff)}
 eneg     inn  0  value={vcm - 0.5*v(diff)}
