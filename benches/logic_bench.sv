@@ -91,7 +91,7 @@ module logic_bench;
         else
           delay_large = value > delay_large ? value : delay_large;
       end else if (key == "ramp_par_slope_ff_v" || key == "cmp_offset_mv"
-                   || key == "kick_ramp_fc" || key == "kick_hold_fc") begin
+                   || key == "kick_ramp_fc" || key == "kick_hold_fc" || key == "ramp_reset_mv") begin
         ideal &= value == 0.0;
       end else if (key == "settle_tau_ns" || key == "step_delay_ns") begin
         ideal &= value < 0.5;

@@ -59,13 +59,42 @@ vhost   vhost     0          {vdd}
 vvss    vss       0          0
 
 *------------------------------------------------------------------------------
+* Blocks
+*------------------------------------------------------------------------------
+
+* The blocks are the deck's first devices with mismatch, in the order of the
+* converter's core, so that a sample's seed gives them the converter's
+* devices. The sampler is open and only loads the hold node.
+xcomparator  ramp  vhold  comp_clk  decision  vdda  vss  comparator
+xsampler     hold_pin  vhold  vss  vdda  vss  sampler
+xreset       ramp  rst  vss  reset_switch
+xarray  ramp
++ u_b_0 u_b_1 u_b_2 u_b_3 u_b_4 u_b_5 u_b_6 u_b_7 u_b_8 u_b_9 u_b_10 u_b_11 u_b_12 u_b_13 u_b_14 u_b_15
++ u_b_16 u_b_17 u_b_18 u_b_19 u_b_20 u_b_21 u_b_22 u_b_23 u_b_24 u_b_25 u_b_26 u_b_27 u_b_28 u_b_29 u_b_30 u_b_31
++ u_b_32 u_b_33 u_b_34 u_b_35 u_b_36 u_b_37 u_b_38 u_b_39 u_b_40 u_b_41 u_b_42 u_b_43 u_b_44 u_b_45 u_b_46 u_b_47
++ u_b_48 u_b_49 u_b_50 u_b_51 u_b_52 u_b_53 u_b_54 u_b_55 u_b_56 u_b_57 u_b_58 u_b_59 u_b_60 u_b_61 u_b_62 u_b_63
++ u_b_64 u_b_65 u_b_66 u_b_67 u_b_68 u_b_69 u_b_70 u_b_71 u_b_72 u_b_73 u_b_74 u_b_75 u_b_76 u_b_77 u_b_78 u_b_79
++ u_b_80 u_b_81 u_b_82 u_b_83 u_b_84 u_b_85 u_b_86 u_b_87 u_b_88 u_b_89 u_b_90 u_b_91 u_b_92 u_b_93 u_b_94 u_b_95
++ u_b_96 u_b_97 u_b_98 u_b_99 u_b_100 u_b_101 u_b_102 u_b_103 u_b_104 u_b_105 u_b_106 u_b_107 u_b_108 u_b_109 u_b_110 u_b_111
++ u_b_112 u_b_113 u_b_114 u_b_115 u_b_116 u_b_117 u_b_118 u_b_119 u_b_120 u_b_121 u_b_122 u_b_123 u_b_124 u_b_125 u_b_126 u_b_127
++ u_b_128 u_b_129 u_b_130 u_b_131 u_b_132 u_b_133 u_b_134 u_b_135 u_b_136 u_b_137 u_b_138 u_b_139 u_b_140 u_b_141 u_b_142 u_b_143
++ u_b_144 u_b_145 u_b_146 u_b_147 u_b_148 u_b_149 u_b_150 u_b_151 u_b_152 u_b_153 u_b_154 u_b_155 u_b_156 u_b_157 u_b_158 u_b_159
++ u_b_160 u_b_161 u_b_162 u_b_163 u_b_164 u_b_165 u_b_166 u_b_167 u_b_168 u_b_169 u_b_170 u_b_171 u_b_172 u_b_173 u_b_174 u_b_175
++ u_b_176 u_b_177 u_b_178 u_b_179 u_b_180 u_b_181 u_b_182 u_b_183 u_b_184 u_b_185 u_b_186 u_b_187 u_b_188 u_b_189 u_b_190 u_b_191
++ u_b_192 u_b_193 u_b_194 u_b_195 u_b_196 u_b_197 u_b_198 u_b_199 u_b_200 u_b_201 u_b_202 u_b_203 u_b_204 u_b_205 u_b_206 u_b_207
++ u_b_208 u_b_209 u_b_210 u_b_211 u_b_212 u_b_213 u_b_214 u_b_215 u_b_216 u_b_217 u_b_218 u_b_219 u_b_220 u_b_221 u_b_222 u_b_223
++ u_b_224 u_b_225 u_b_226 u_b_227 u_b_228 u_b_229 u_b_230 u_b_231 u_b_232 u_b_233 u_b_234 u_b_235 u_b_236 u_b_237 u_b_238 u_b_239
++ u_b_240 u_b_241 u_b_242 u_b_243 u_b_244 u_b_245 u_b_246 u_b_247 u_b_248 u_b_249 u_b_250 u_b_251 u_b_252 u_b_253 u_b_254 u_b_255
++ reference  vss  ramp_array
+
+*------------------------------------------------------------------------------
 * Clock and controls
 *------------------------------------------------------------------------------
 
 * one clock edge through the macro's clock root, for its delay
 vclk       clk_src  0  pwl(0 0 10n 0 10.2n {vdd})
 xclk_drv   clk_src  0  0  vhost  vhost  clk  sky130_fd_sc_hd__clkbuf_4
-xclk_gate  vss  clk  vss  vss  vddd  vddd  clk_g  sky130_fd_sc_hd__and2b_1
+xclk_gate  clk  vddd  vss  vss  vddd  vddd  clk_g  sky130_fd_sc_hd__dlclkp_1
 xclk_buf   clk_g  vss  vss  vddd  vddd  clk_i  sky130_fd_sc_hd__clkbuf_4
 
 * comparator clock held low by its gate, as while the ramp steps
@@ -359,30 +388,10 @@ xline_255  u_b_255  unit_line  index=255
 * Ramp node
 *------------------------------------------------------------------------------
 
-xarray  ramp
-+ u_b_0 u_b_1 u_b_2 u_b_3 u_b_4 u_b_5 u_b_6 u_b_7 u_b_8 u_b_9 u_b_10 u_b_11 u_b_12 u_b_13 u_b_14 u_b_15
-+ u_b_16 u_b_17 u_b_18 u_b_19 u_b_20 u_b_21 u_b_22 u_b_23 u_b_24 u_b_25 u_b_26 u_b_27 u_b_28 u_b_29 u_b_30 u_b_31
-+ u_b_32 u_b_33 u_b_34 u_b_35 u_b_36 u_b_37 u_b_38 u_b_39 u_b_40 u_b_41 u_b_42 u_b_43 u_b_44 u_b_45 u_b_46 u_b_47
-+ u_b_48 u_b_49 u_b_50 u_b_51 u_b_52 u_b_53 u_b_54 u_b_55 u_b_56 u_b_57 u_b_58 u_b_59 u_b_60 u_b_61 u_b_62 u_b_63
-+ u_b_64 u_b_65 u_b_66 u_b_67 u_b_68 u_b_69 u_b_70 u_b_71 u_b_72 u_b_73 u_b_74 u_b_75 u_b_76 u_b_77 u_b_78 u_b_79
-+ u_b_80 u_b_81 u_b_82 u_b_83 u_b_84 u_b_85 u_b_86 u_b_87 u_b_88 u_b_89 u_b_90 u_b_91 u_b_92 u_b_93 u_b_94 u_b_95
-+ u_b_96 u_b_97 u_b_98 u_b_99 u_b_100 u_b_101 u_b_102 u_b_103 u_b_104 u_b_105 u_b_106 u_b_107 u_b_108 u_b_109 u_b_110 u_b_111
-+ u_b_112 u_b_113 u_b_114 u_b_115 u_b_116 u_b_117 u_b_118 u_b_119 u_b_120 u_b_121 u_b_122 u_b_123 u_b_124 u_b_125 u_b_126 u_b_127
-+ u_b_128 u_b_129 u_b_130 u_b_131 u_b_132 u_b_133 u_b_134 u_b_135 u_b_136 u_b_137 u_b_138 u_b_139 u_b_140 u_b_141 u_b_142 u_b_143
-+ u_b_144 u_b_145 u_b_146 u_b_147 u_b_148 u_b_149 u_b_150 u_b_151 u_b_152 u_b_153 u_b_154 u_b_155 u_b_156 u_b_157 u_b_158 u_b_159
-+ u_b_160 u_b_161 u_b_162 u_b_163 u_b_164 u_b_165 u_b_166 u_b_167 u_b_168 u_b_169 u_b_170 u_b_171 u_b_172 u_b_173 u_b_174 u_b_175
-+ u_b_176 u_b_177 u_b_178 u_b_179 u_b_180 u_b_181 u_b_182 u_b_183 u_b_184 u_b_185 u_b_186 u_b_187 u_b_188 u_b_189 u_b_190 u_b_191
-+ u_b_192 u_b_193 u_b_194 u_b_195 u_b_196 u_b_197 u_b_198 u_b_199 u_b_200 u_b_201 u_b_202 u_b_203 u_b_204 u_b_205 u_b_206 u_b_207
-+ u_b_208 u_b_209 u_b_210 u_b_211 u_b_212 u_b_213 u_b_214 u_b_215 u_b_216 u_b_217 u_b_218 u_b_219 u_b_220 u_b_221 u_b_222 u_b_223
-+ u_b_224 u_b_225 u_b_226 u_b_227 u_b_228 u_b_229 u_b_230 u_b_231 u_b_232 u_b_233 u_b_234 u_b_235 u_b_236 u_b_237 u_b_238 u_b_239
-+ u_b_240 u_b_241 u_b_242 u_b_243 u_b_244 u_b_245 u_b_246 u_b_247 u_b_248 u_b_249 u_b_250 u_b_251 u_b_252 u_b_253 u_b_254 u_b_255
-+ reference  vss  ramp_array
 
-xreset       ramp  rst  vss  reset_switch
 xwires       ramp  vhold  vss  wire_loads
-xcomparator  ramp  vhold  comp_clk  decision  vdda  vss  comparator
 
-* hold side of the comparator at mid-scale
+* hold side of the comparator at mid-scale, the sampler open
 vvhold  hold_pin  0      0.6
 rvhold  hold_pin  vhold  1k
 

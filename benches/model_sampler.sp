@@ -40,6 +40,20 @@ rvddd   vddd_pin  vddd  1
 vvss    vss       0     0
 
 *------------------------------------------------------------------------------
+* Blocks
+*------------------------------------------------------------------------------
+
+* The blocks are the deck's first devices with mismatch, in the order of the
+* converter's core, so that a sample's seed gives them the converter's
+* devices. ngspice draws for each resistor model that an R element names
+* before any device, and the array's feeds name res_generic_m2, so this deck
+* names it once too.
+xcomparator  ramp  vhold  comp_clk  decision  vdda  vss  comparator
+xsampler     vin   vhold  smp  vdda  vss  sampler
+xreset       ramp  rst  vss  reset_switch
+rdraws       vss   draws  sky130_fd_pr__res_generic_m2  w=0.5  l=3
+
+*------------------------------------------------------------------------------
 * Controls
 *------------------------------------------------------------------------------
 
@@ -79,12 +93,9 @@ rvin  vin_src  vin  1k
 * Hold node and its loads
 *------------------------------------------------------------------------------
 
-xsampler     vin   vhold  smp  vdda  vss  sampler
 xwires       ramp  vhold  vss  wire_loads
-xcomparator  ramp  vhold  comp_clk  decision  vdda  vss  comparator
 
-* ramp side: reset switch and an array-sized MIM in place of the array
-xreset       ramp  rst  vss  reset_switch
+* an array-sized MIM in place of the array on the ramp side
 xramp        ramp  vss  sky130_fd_pr__cap_mim_m3_1  w=34  l=34
 
 * Known charge into the hold node in the third frame's hold, for the

@@ -42,16 +42,17 @@ module kerbstep_model (
   real cmp_delay_ns        [Commons*Drives];
   real kick_ramp_fc        [2];
   real kick_hold_fc        [2];
+  real ramp_reset_mv;
 
   // Every entry must be present once, so a short or garbled file stops the run
   localparam int Entries = 2*Sampled + 1 + Units + 5 + 2*Levels + Drives + Commons
-                           + Commons*Drives + 4;
+                           + Commons*Drives + 5;
 
   int  entries_read;
   bit  seen [Entries];
 
   // Icarus compares strings only with ==, so keys are looked up in order
-  localparam int Keys = 16;
+  localparam int Keys = 17;
 
   function automatic int key_number(input string key);
     if (key == "sampler_vin_v")       return 0;
@@ -69,6 +70,7 @@ module kerbstep_model (
     if (key == "cmp_delay_vcm_v")     return 12;
     if (key == "cmp_delay_ns")        return 13;
     if (key == "kick_ramp_fc")        return 14;
+    if (key == "ramp_reset_mv")       return 16;
     if (key == "kick_hold_fc")        return 15;
     return -1;
   endfunction
@@ -91,6 +93,7 @@ module kerbstep_model (
       13 : cmp_delay_ns[index]     = value;
       14 : kick_ramp_fc[index]     = value;
       15 : kick_hold_fc[index]     = value;
+      16 : ramp_reset_mv           = value;
       default: ;
     endcase
   endtask
@@ -114,6 +117,7 @@ module kerbstep_model (
       13 : return Commons*Drives;
       14 : return 2;
       15 : return 2;
+      16 : return 1;
       default: return 0;
     endcase
   endfunction
@@ -232,16 +236,26 @@ module kerbstep_model (
   // Ramp
   // ---------------------------------------------------------------------------
 
-  // Charge on the floating top plate, from its reset at 0 V with every
-  // bottom plate at VSS:
-  //   (C_units + C_par0) V + C_slope V^2 / 2 = vref sum(C_raised) + Q_kick
+  // Charge on the floating top plate, from its reset level V0 (the reset
+  // switch leaves a little charge as it opens) with every bottom plate at VSS:
+  //   Q(V) = (C_units + C_par0) V + C_slope V^2 / 2
+  //   Q(V) - Q(V0) = vref sum(C_raised) + Q_kick
+  function automatic real stored_fc(input real level);
+    real linear;
+
+    linear = ramp_par_ff;
+    foreach (unit_ff[index])
+      linear += unit_ff[index];
+    return linear*level + 0.5*ramp_par_slope_ff_v*level*level;
+  endfunction
+
   function automatic real ramp_solve(input real raised_ff, input real charge_fc);
     real linear, right;
 
     linear = ramp_par_ff;
     foreach (unit_ff[index])
       linear += unit_ff[index];
-    right = vref*raised_ff + charge_fc;
+    right = vref*raised_ff + charge_fc + stored_fc(ramp_reset_mv/1000.0);
     if (ramp_par_slope_ff_v == 0.0)
       return right/linear;
     return (-linear + $sqrt(linear*linear + 2.0*ramp_par_slope_ff_v*right))
@@ -288,8 +302,8 @@ module kerbstep_model (
     #(step_delay_ns);
     if (rst) begin
       ramp_charge_fc = 0.0;
-      ramp_from      = 0.0;
-      ramp_to        = 0.0;
+      ramp_from      = ramp_reset_mv/1000.0;
+      ramp_to        = ramp_reset_mv/1000.0;
       step_time      = $realtime;
     end else if (raised_ff(u_b) != ramp_raised_ff) begin
       ramp_step();

@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DECKS = ("sampler", "ramp", "comparator")
 DECK_MINUTES = 10
 
 UNITS = 256
@@ -23,7 +24,6 @@ COMMON_MODES = (0.05, 0.2, 0.35, 0.6, 0.8, 0.95, 1.1)
 OVERDRIVES_MV = (0.45, 2, 10, 50)
 DELAY_COMMON_MODES = (0.05, 0.6, 1.1)
 OFFSET_RANGE_MV = 25
-TIMED = (0, 3, 6)
 EVALUATION = 10e-9
 # measured ramp steps and their sizes in units
 RAMP_STEPS = {"coarse": 16, "back": -31, "fine": 1}
@@ -162,13 +162,6 @@ def settling(times, errors, step):
     return tau, mean_time + mean_log * tau
 
 
-def worst_delays(rising, falling):
-    """Decision delay of each point, worst of both signs."""
-    if len(rising) != len(falling):
-        raise ParameterError("delays of the two signs differ in number")
-    return [max(up, down) for up, down in zip(rising, falling)]
-
-
 def kick_charge(before, after, decisions, capacitance):
     """Charge left on a node a decision, from its drift over several."""
     if decisions < 1:
@@ -238,41 +231,35 @@ def offsets(values):
     return found
 
 
-def comparator_parameters(offset_values, timing_values):
+def comparator_parameters(values):
     count = len(DELAY_COMMON_MODES) * len(OVERDRIVES_MV)
-    delays = worst_delays(series(timing_values, "delay_rise", count), series(timing_values, "delay_fall", count))
+    delays = series(values, "delay_rise", count)
     late = [delay for delay in delays if not 0 < delay < EVALUATION]
     if late:
         raise ParameterError(f"a decision of {late[0] * 1e9:.3g} ns did not toggle within its evaluation")
 
-    decisions = round(scalar(timing_values, "kick_decisions"))
+    decisions = round(scalar(values, "kick_decisions"))
     kicks = {}
     for node in ("ramp", "hold"):
         kicks[node] = [
             kick_charge(
-                scalar(timing_values, f"kick_{node}_{decision}_before"),
-                scalar(timing_values, f"kick_{node}_{decision}_after"),
+                scalar(values, f"kick_{node}_{decision}_before"),
+                scalar(values, f"kick_{node}_{decision}_after"),
                 decisions,
-                scalar(timing_values, f"kick_{node}_{decision}_cap"),
+                scalar(values, f"kick_{node}_{decision}_cap"),
             ) * 1e15
             for decision in (0, 1)
         ]
     return {
-        "strobe_delay_ns": scalar(timing_values, "strobe_delay") * 1e9,
+        "strobe_delay_ns": scalar(values, "strobe_delay") * 1e9,
         "cmp_vcm_v": list(COMMON_MODES),
-        "cmp_offset_mv": offsets(offset_values),
+        "cmp_offset_mv": offsets(values),
         "cmp_overdrive_mv": list(OVERDRIVES_MV),
         "cmp_delay_vcm_v": list(DELAY_COMMON_MODES),
         "cmp_delay_ns": [delay * 1e9 for delay in delays],
         "kick_ramp_fc": kicks["ramp"],
         "kick_hold_fc": kicks["hold"],
     }
-
-
-def offset_params(offset_values):
-    """The timed comparators' offsets, as .param lines in volts."""
-    found = offsets(offset_values)
-    return "".join(f".param offset_{index} = {plain(found[index] / 1000)}\n" for index in TIMED)
 
 
 # ------------------------------------------------------------------------------
@@ -297,6 +284,7 @@ KEYS = (
     ("cmp_delay_ns", len(DELAY_COMMON_MODES) * len(OVERDRIVES_MV)),
     ("kick_ramp_fc", 2),
     ("kick_hold_fc", 2),
+    ("ramp_reset_mv", 1),
 )
 
 
@@ -422,19 +410,13 @@ def main(arguments):
 
         includes = [header, netlist]
         values, costs = {}, {}
-        for name in ("sampler", "ramp", "comparator"):
+        for name in DECKS:
             values[name], costs[name] = run_deck(name, folder, includes, library_text)
-        offset_file = folder / "model_comparator_offsets.spice"
-        offset_file.write_text(offset_params(values["comparator"]))
-        values["timing"], costs["comparator_timing"] = run_deck(
-            "comparator_timing", folder, includes + [offset_file.name], library_text
-        )
 
         parameters = sampler_parameters(values["sampler"])
         parameters.update(ramp_parameters(values["ramp"]))
-        parameters.update(comparator_parameters(values["comparator"], values["timing"]))
-        notes = [f"ramp after its reset {plain(parameters['ramp_reset_mv'])} mV"]
-        output.write_text(parameter_text(parameters, corner, seed, notes))
+        parameters.update(comparator_parameters(values["comparator"]))
+        output.write_text(parameter_text(parameters, corner, seed))
     except (KeyError, OSError, ParameterError) as error:
         print(f"model_params: Error: {error}")
         return 1

@@ -219,20 +219,6 @@ def test_ramp_step_of_the_wrong_size_fails():
         params.ramp_parameters(ramp_values(coarse_units=15))
 
 
-# ------------------------------------------------------------------------------
-# Comparator figures
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("rising, falling", [([3.3e-9, 2.0e-9], [3.1e-9, 2.4e-9]), ([3.1e-9, 2.4e-9], [3.3e-9, 2.0e-9])])
-def test_delay_is_the_worst_sign_in_either_order(rising, falling):
-    assert params.worst_delays(rising, falling) == [3.3e-9, 2.4e-9]
-
-
-def test_delays_of_unequal_count_fail():
-    with pytest.raises(params.ParameterError):
-        params.worst_delays([1e-9, 2e-9], [1e-9])
-
-
 def test_kick_is_the_drift_a_decision_times_the_node():
     # 8 decisions, 9.6 uV down in all on 2.4 pF: -2.88 aC a decision
     assert params.kick_charge(0.5850044, 0.5849948, 8, 2.4e-12) == pytest.approx(-2.88e-18, rel=1e-3)
@@ -245,7 +231,7 @@ def timing_values(late=None):
         values[f"delay_rise_{index}"] = 2e-9 + 0.1e-9 * index
         values[f"delay_fall_{index}"] = 2.05e-9 + 0.1e-9 * index
     if late is not None:
-        values[f"delay_fall_{late}"] = 21e-9
+        values[f"delay_rise_{late}"] = 21e-9
     for node in ("ramp", "hold"):
         for decision in (0, 1):
             values[f"kick_{node}_{decision}_before"] = 0.6
@@ -261,9 +247,9 @@ def offset_values(offsets):
 
 
 def test_comparator_parameters_in_the_model_units():
-    found = params.comparator_parameters(offset_values([1.5, -2.0, 0, 0, 0, 0, 12.0]), timing_values())
+    found = params.comparator_parameters(offset_values([1.5, -2.0, 0, 0, 0, 0, 12.0]) | timing_values())
     assert found["cmp_offset_mv"][6] == 12.0
-    assert found["cmp_delay_ns"][11] == pytest.approx(3.15)
+    assert found["cmp_delay_ns"][11] == pytest.approx(3.1)
     assert found["strobe_delay_ns"] == pytest.approx(0.4)
     assert found["kick_ramp_fc"] == pytest.approx([-0.0025, -0.005])
 
@@ -275,12 +261,7 @@ def test_offset_at_the_edge_of_the_search_fails():
 
 def test_decision_later_than_its_evaluation_fails():
     with pytest.raises(params.ParameterError):
-        params.comparator_parameters(offset_values([0] * 7), timing_values(late=5))
-
-
-def test_offsets_for_the_timing_deck_in_volts():
-    text = params.offset_params(offset_values([1.5, 9, 9, -2.25, 9, 9, 0.125]))
-    assert text.splitlines() == [".param offset_0 = 0.0015", ".param offset_3 = -0.00225", ".param offset_6 = 0.000125"]
+        params.comparator_parameters(offset_values([0] * 7) | timing_values(late=5))
 
 
 # ------------------------------------------------------------------------------
@@ -299,7 +280,7 @@ def test_parameter_file_holds_every_key_in_order():
     lines = text.splitlines()
     assert lines[1] == "# corner ss seed 3"
     entries = [line.split() for line in lines if not line.startswith("#")]
-    assert len(entries) == sum(count for _, count in params.KEYS) == 2 * 5 + 1 + 256 + 5 + 14 + 4 + 3 + 12 + 4
+    assert len(entries) == sum(count for _, count in params.KEYS) == 2 * 5 + 1 + 256 + 5 + 14 + 4 + 3 + 12 + 4 + 1
     keys = []
     for key, index, value in entries:
         if key not in keys:
