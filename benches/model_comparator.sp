@@ -112,7 +112,7 @@ ineg     0  inn  pwl(0 0 {t_charge} 0 {t_charge + 0.1n} {charge_current}
 * read just before the second clk rise. An offset outside the range ends at
 * its edge. Then the delays at three common modes, of the rising decisions
 * 1, 3, 5 and 7 about their offsets, decision m starting at the clk fall at
-* 1 ns + 20 m ns. Last the kick, the drift of the floating inputs over
+* 1 ns + 20 m ns, or 1 s for one that never came. Last the kick, the drift of the floating inputs over
 * decisions 1 to 8 at 0.6 V, for a 0 and a 1 decision.
 .control
 save v(out) v(clk) v(comp_clk) v(inp) v(inn)
@@ -176,6 +176,7 @@ while j < 3
   let m = 1
   while m < 9
     let t_from = 1n + 20n*m - 0.5n
+    let delay = 1
     meas tran delay trig v(comp_clk) val=$&half td=$&t_from rise=1 targ v(out) val=$&half td=$&t_from rise=1
     let point = 4*const.j + floor((m - 1)/2)
     echo "delay_rise_$&point = $&delay"

@@ -25,6 +25,7 @@ OVERDRIVES_MV = (0.45, 2, 10, 50)
 DELAY_COMMON_MODES = (0.05, 0.6, 1.1)
 OFFSET_RANGE_MV = 25
 EVALUATION = 10e-9
+LOST = 2 * EVALUATION
 # measured ramp steps and their sizes in units
 RAMP_STEPS = {"coarse": 16, "back": -31, "fine": 1}
 STEP_TOLERANCE = 0.05
@@ -222,21 +223,24 @@ def ramp_parameters(values):
 
 
 def offsets(values):
-    """Offsets at the seven common modes, in mV, none at the search's edge."""
+    """Offsets at the seven common modes, in mV.
+
+    An offset beyond the search's range ends at its edge and is kept there,
+    so that a comparator that far off reaches the model, whose rows judge it."""
     found = series(values, "offset_mv", len(COMMON_MODES))
-    edge = OFFSET_RANGE_MV * (1 - 2 / 2 ** scalar(values, "halvings"))
-    clipped = [offset for offset in found if abs(offset) > edge]
-    if clipped:
-        raise ParameterError(f"offset {clipped[0]} mV at the edge of the search")
+    if any(abs(offset) > OFFSET_RANGE_MV for offset in found):
+        raise ParameterError("an offset lies outside the search's range")
     return found
 
 
 def comparator_parameters(values):
     count = len(DELAY_COMMON_MODES) * len(OVERDRIVES_MV)
     delays = series(values, "delay_rise", count)
-    late = [delay for delay in delays if not 0 < delay < EVALUATION]
-    if late:
-        raise ParameterError(f"a decision of {late[0] * 1e9:.3g} ns did not toggle within its evaluation")
+    if any(not delay > 0 for delay in delays):
+        raise ParameterError("a decision delay that is not positive")
+    # A decision that has not resolved by the end of its evaluation is lost
+    # at the capture edge (the deck prints 1 s for one that never came)
+    delays = [min(delay, LOST) for delay in delays]
 
     decisions = round(scalar(values, "kick_decisions"))
     kicks = {}

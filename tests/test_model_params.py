@@ -254,14 +254,22 @@ def test_comparator_parameters_in_the_model_units():
     assert found["kick_ramp_fc"] == pytest.approx([-0.0025, -0.005])
 
 
-def test_offset_at_the_edge_of_the_search_fails():
+def test_offset_at_the_edge_of_the_search_is_kept():
+    assert params.offsets(offset_values([0, 0, 0, -24.9, 0, 0, 0]))[3] == -24.9
     with pytest.raises(params.ParameterError):
-        params.offsets(offset_values([0, 0, 0, -24.9, 0, 0, 0]))
+        params.offsets(offset_values([0, 0, 0, -25.1, 0, 0, 0]))
 
 
-def test_decision_later_than_its_evaluation_fails():
+def test_decision_later_than_its_evaluation_is_lost():
+    found = params.comparator_parameters(offset_values([0] * 7) | timing_values(late=5))
+    assert found["cmp_delay_ns"][5] == pytest.approx(20)
+    assert found["cmp_delay_ns"][4] == pytest.approx(2.4)
+    values = offset_values([0] * 7) | timing_values()
+    values["delay_rise_7"] = 1.0
+    assert params.comparator_parameters(values)["cmp_delay_ns"][7] == pytest.approx(20)
+    values["delay_rise_7"] = -1e-9
     with pytest.raises(params.ParameterError):
-        params.comparator_parameters(offset_values([0] * 7) | timing_values(late=5))
+        params.comparator_parameters(values)
 
 
 # ------------------------------------------------------------------------------
