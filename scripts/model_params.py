@@ -37,6 +37,9 @@ TAIL_TO = 0.01
 # ngspice's print names a vector of another plot with the plot's name first
 FIGURE = re.compile(r"^\s*(?:[A-Za-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+# a decision that never comes leaves the delay measure without a target;
+# the comparator deck then prints 1 s for it
+MAY_FAIL = re.compile(r"^\s*error:\s*measure\s+delay\s+trig\(targ\)\s*:\s*out of interval\s*$", re.IGNORECASE)
 
 
 class ParameterError(Exception):
@@ -51,7 +54,7 @@ def figures(text):
     """Every `name = number` line of a log, the last one of a name kept."""
     values = {}
     for line in text.splitlines():
-        if ERROR.match(line):
+        if ERROR.match(line) and not MAY_FAIL.match(line):
             raise ParameterError(f"ngspice reported: {line.strip()[:120]}")
         match = FIGURE.match(line)
         if not match:

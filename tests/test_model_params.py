@@ -55,6 +55,13 @@ def test_garbled_figure_fails(word):
 def test_ngspice_error_fails():
     with pytest.raises(params.ParameterError):
         params.figures(log() + "Error: measure  level  find(FIND) : bad syntax\n")
+    with pytest.raises(params.ParameterError):
+        params.figures(log() + "Error: measure  delay  trig(TARG) : bad syntax\n")
+
+
+def test_delay_that_never_came_passes():
+    values = params.figures(log() + "Error: measure  delay  trig(TARG) : out of interval\ndelay_rise_0 = 1\n")
+    assert values["delay_rise_0"] == 1
 
 
 def test_missing_entry_of_a_series_fails():
