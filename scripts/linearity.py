@@ -33,6 +33,12 @@ def main():
     codes = model_runs.convert(model_runs.MODEL, params, levels, folder, vref)
     figures = model_runs.linearity(start, step, codes)
 
+    print(f"missing_codes = {figures['missing_codes']}")
+    if "dnl" not in figures:
+        first, last = figures["ends"]
+        print(f"linearity: the sweep runs from code {first} to {last}, so DNL and INL have no endpoint line")
+        return
+
     with open(folder / "linearity.csv", "w") as table:
         table.write("code,hits,transition_v,dnl_lsb,inl_lsb\n")
         for code in range(model_runs.CODES):
@@ -46,7 +52,6 @@ def main():
     print(f"transition_255_mv = {1000 * figures['transition_255']:.4f}")
     print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
     print(f"inl_lsb = {figures['inl_lsb']:.4f}")
-    print(f"missing_codes = {figures['missing_codes']}")
 
 
 if __name__ == "__main__":

@@ -29,7 +29,7 @@ def block_runs(folder):
                           cwd=ROOT, capture_output=True, text=True)
     (Path(folder) / "model_params.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not params.is_file():
-        last = " / ".join(done.stderr.strip().splitlines()[-2:])
+        last = " / ".join((done.stdout + done.stderr).strip().splitlines()[-2:])
         raise ModelError(f"the block runs failed: {last}")
     return params
 
@@ -75,15 +75,19 @@ def sweep(start, step, count):
 def linearity(start, step, codes):
     """DNL, INL and missing codes of a uniform sweep, endpoint-corrected.
 
-    The sweep must reach code 0 below and code 255 above, so that the
-    transitions into codes 1 and 255 lie inside it."""
+    DNL and INL need the transitions into codes 1 and 255 inside the sweep,
+    so a sweep that does not reach code 0 below and code 255 above gives the
+    missing codes alone."""
     if step <= 0 or not codes:
         raise ModelError("the sweep is empty or does not rise")
-    if codes[0] != 0 or codes[-1] != CODES - 1:
-        raise ModelError(f"the sweep runs from code {codes[0]} to {codes[-1]}, not 0 to 255")
     hits = [0] * CODES
     for code in codes:
         hits[code] += 1
+    missing = sum(1 for count in hits[1:CODES - 1] if count == 0)
+
+    # without both ends there is no endpoint line, so only the missing codes
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        return {"hits": hits, "missing_codes": missing, "ends": (codes[0], codes[-1])}
 
     # transition into code k: the first level past every input coded below k
     transition = [start + step * (sum(hits[:code]) - 0.5) for code in range(CODES)]
@@ -99,7 +103,8 @@ def linearity(start, step, codes):
         "inl": inl,
         "dnl_lsb": max(abs(value) for value in dnl),
         "inl_lsb": max(abs(value) for value in inl),
-        "missing_codes": sum(1 for count in hits[1:CODES - 1] if count == 0),
+        "missing_codes": missing,
+        "ends": (0, CODES - 1),
         "transitions": transition,
         "transition_1": transition[1],
         "transition_255": transition[CODES - 1],

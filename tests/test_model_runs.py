@@ -77,10 +77,11 @@ def test_offset_and_gain_are_left_out():
     assert figures["lsb"] == pytest.approx(1.02 * LSB, rel=2e-3)
 
 
-def test_sweep_that_misses_an_end_fails():
-    codes = converter(ideal())
-    with pytest.raises(model_runs.ModelError):
-        model_runs.linearity(START, STEP, [code for code in codes if code < 255])
+def test_sweep_that_misses_an_end_gives_missing_codes_alone():
+    codes = [min(code, 200) for code in converter(ideal())]
+    figures = model_runs.linearity(START, STEP, codes)
+    assert figures["missing_codes"] == 54
+    assert "dnl" not in figures and "inl_lsb" not in figures
     with pytest.raises(model_runs.ModelError):
         model_runs.linearity(START, STEP, [])
 
