@@ -12,14 +12,18 @@ RTL      := rtl/kerbstep_ctrl.sv rtl/kerbstep_clock_gate.sv
 COSIM    := build/cosim/kerbstep_cosim.so
 GATES    := build/synth/kerbstep_ctrl_gates.spice
 
+FLOW_DIR := build/flow
+ROUTED_V := $(FLOW_DIR)/results/sky130hd/kerbstep_ctrl/base/6_final_cells.v
+ROUTED   := $(FLOW_DIR)/kerbstep_ctrl_gates.spice
+
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY    := signoff/ramp_array.toml
 GDS      := build/layout/ramp_array.gds
 PLOT     := doc/ramp_array_layout.png
 
-.PHONY: all cosim synth generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
+.PHONY: all cosim synth routed generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
-all: cosim synth layout
+all: cosim synth routed layout
 
 # ------------------------------------------------------------------------------
 # Controller builds
@@ -43,6 +47,27 @@ $(GATES): $(RTL) scripts/synth.tcl scripts/netlist_to_spice.py
 	TMPDIR=/tmp yosys -c scripts/synth.tcl -- $(TT_LIB) build/synth > build/synth/yosys.log 2>&1 \
 	    || { tail -20 build/synth/yosys.log; exit 1; }
 	$(PYTHON) scripts/netlist_to_spice.py build/synth/kerbstep_ctrl.json $@
+
+# ------------------------------------------------------------------------------
+# Routed controller
+# ------------------------------------------------------------------------------
+
+flow:
+	bash scripts/flow.sh $(FLOW_DIR)
+
+routed: $(ROUTED)
+
+$(ROUTED_V): $(RTL) $(wildcard flow/*) scripts/flow.sh scripts/flow_figures.py
+	bash scripts/flow.sh $(FLOW_DIR)
+
+# The routed netlist keeps its own buffers and clock tree, and its ports
+# take the order of the synthesised RTL.
+$(ROUTED): $(ROUTED_V) $(GATES) scripts/netlist_to_spice.py
+	TMPDIR=/tmp yosys -p "read_liberty -lib $(TT_LIB); read_verilog $(ROUTED_V); \
+	    hierarchy -top kerbstep_ctrl; write_json $(FLOW_DIR)/kerbstep_ctrl_routed.json" \
+	    > $(FLOW_DIR)/yosys.log 2>&1 || { tail -20 $(FLOW_DIR)/yosys.log; exit 1; }
+	$(PYTHON) scripts/netlist_to_spice.py --max-fanout 0 --ports-like build/synth/kerbstep_ctrl.json \
+	    $(FLOW_DIR)/kerbstep_ctrl_routed.json $@
 
 # ------------------------------------------------------------------------------
 # Generated sources, committed with their generators
@@ -102,9 +127,6 @@ model-check:
 
 ramp-hist:
 	@echo "make ramp-hist: the model's code histogram is not built yet (signoff/pending: model)"; exit 1
-
-flow:
-	@echo "make flow: the controller's OpenROAD flow is not built yet (signoff/pending: flow)"; exit 1
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # test_netlist_to_spice.py  gate netlist to kit-cell SPICE
 # ------------------------------------------------------------------------------
 
+import json
 import sys
 from pathlib import Path
 
@@ -78,3 +79,62 @@ def test_heavy_net_is_split_over_buffers():
     first = [gate[1] for gate in gates]
     assert first.count("a_buffered_0") == 16 and first.count("a_buffered_1") == 4
     assert "a" not in first
+
+
+def test_no_buffers_when_fanout_is_unlimited():
+    cells = {f"g{index:02d}": {"type": "demo_nand2_1", "connections": {"A": [2], "B": [3], "Y": [10 + index]}}
+             for index in range(50)}
+    heavy = {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]}},
+        "netnames": {f"y{index}": {"bits": [10 + index]} for index in range(50)}, "cells": cells},
+        "demo_nand2_1": {"ports": {"A": {"direction": "input", "bits": [1]}, "B": {"direction": "input", "bits": [1]},
+                                   "Y": {"direction": "output", "bits": [1]}}}}}
+    text = convert.convert(heavy, "top", convert.kit_ports(KIT), max_fanout=0)
+    assert not any(line.startswith("xbuffer_") for line in text.splitlines())
+    assert sum(line.split()[1] == "a" for line in text.splitlines() if line.startswith("xg")) == 50
+
+
+def test_supply_only_cells_sit_on_the_rails():
+    kit = convert.kit_ports(KIT + ".subckt demo_tap_1 VGND VPWR\n.ends\n.subckt demo_fill_1 VGND VNB VPB VPWR\n.ends\n")
+    with_taps = netlist({"Y": [4], "B": [3], "A": [2]})
+    with_taps["modules"]["top"]["cells"].update({"tap": {"type": "demo_tap_1", "connections": {}},
+                                                 "fill": {"type": "demo_fill_1", "connections": {}}})
+    lines = convert.convert(with_taps, "top", kit).splitlines()
+    assert "xtap vss vddd demo_tap_1" in lines
+    assert "xfill vss vss vddd vddd demo_fill_1" in lines
+
+
+def test_ports_follow_the_reference_order():
+    flow_order = netlist({"Y": [4], "B": [3], "A": [2]})
+    ports = flow_order["modules"]["top"]["ports"]
+    flow_order["modules"]["top"]["ports"] = {name: ports[name] for name in ("y", "b", "a")}
+    reference = {"a": 1, "b": 1, "y": 2}
+    text = convert.convert(flow_order, "top", convert.kit_ports(KIT), port_order=reference)
+    assert ".subckt top_gates a b y_0 y_1 vddd vss" in text
+
+
+def test_ports_unlike_the_reference_fail():
+    flow_order = netlist({"Y": [4], "B": [3], "A": [2]})
+    with pytest.raises(convert.NetlistError, match="ports differ"):
+        convert.convert(flow_order, "top", convert.kit_ports(KIT), port_order={"a": 1, "b": 1, "y": 3})
+    with pytest.raises(convert.NetlistError, match="ports differ"):
+        convert.convert(flow_order, "top", convert.kit_ports(KIT), port_order={"a": 1, "y": 2})
+
+
+def test_reference_without_the_module_fails(tmp_path):
+    (tmp_path / "top.json").write_text(json.dumps(netlist({"Y": [4], "B": [3], "A": [2]})))
+    (tmp_path / "other.json").write_text(json.dumps({"modules": {"other": {"ports": {}}}}))
+    (tmp_path / "kit.spice").write_text(KIT)
+    arguments = [str(tmp_path / "top.json"), str(tmp_path / "out.spice"), "--top", "top",
+                 "--kit", str(tmp_path / "kit.spice"), "--max-fanout", "0"]
+    assert convert.main(arguments) == 0
+    assert convert.main(arguments + ["--ports-like", str(tmp_path / "other.json")]) == 1
+
+
+def test_nets_joined_by_cleaning_fail():
+    joined = netlist({"Y": [4], "B": [3], "A": [6]})
+    joined["modules"]["top"]["netnames"].update({"x.y": {"bits": [6]}, "x_y": {"bits": [7]}})
+    joined["modules"]["top"]["cells"]["g2"] = {"type": "demo_nand2_1", "connections": {"A": [7], "B": [3], "Y": [8]}}
+    joined["modules"]["top"]["netnames"]["z"] = {"bits": [8]}
+    with pytest.raises(convert.NetlistError, match="both become"):
+        convert.convert(joined, "top", convert.kit_ports(KIT))
