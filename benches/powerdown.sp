@@ -1,11 +1,11 @@
 powerdown testbench
 
 *------------------------------------------------------------------------------
-* powerdown.sp  supply current in power-down, controller in kit cells
+* powerdown.sp  supply current in power-down, routed controller in kit cells
 *------------------------------------------------------------------------------
 
 .include $ROOT/spice/kerbstep.spice
-.include $ROOT/build/synth/kerbstep_ctrl_gates.spice
+.include $ROOT/build/flow/kerbstep_ctrl_gates.spice
 
 .param vref=1.2
 .param tper=20n
