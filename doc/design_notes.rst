@@ -457,6 +457,58 @@ Bracket refused for rounding
    1/8 of the measured LSB. The search now closes at 0.9/8 of the nominal
    LSB.
 
+1.6 Controller flow
+-------------------
+
+The figures in this section come from runs of ``scripts/flow.sh`` (``make
+flow``) with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners and the 5 % derate.
+
+Placement over full
+   The first floorplan, a square of 110 um, stopped in global placement at
+   106 % utilisation. The flow's port buffering had put a delay cell
+   (clkdlybuf4s15_1) on each of the 306 ports. Port buffering is off, and
+   the die is sized from 30 % utilisation (154 um square).
+
+Detailed routing too slow
+   At 45 % utilisation and a placement density of 0.60, detailed routing
+   took 11.5 minutes on one thread and the whole flow 15.7 minutes. With
+   the 256 unit lines on the north edge at one track's pitch, in the order
+   of the array's driver row, 45 violations were left after twelve minutes
+   of detailed routing and the run was stopped. At 30 % and 0.45, with the
+   pins placed by the flow and two threads, detailed routing takes about two
+   minutes.
+
+Timing repair of every unit line
+   With all 256 unit lines over their budget, the repair after global
+   routing took 297 s and left a worst setup slack of -1.71 ns at the slow
+   corner. The flow now repairs the worst tenth of the failing endpoints
+   without the last-gasp pass, which took 55 s and left -1.19 ns.
+
+Unit lines over their budget
+   The plan allows 1 ns from the controller's clock to the unit lines. At
+   the slow corner the routed controller takes 2.20 ns from the mean clock
+   arrival at its registers: 0.95 ns from a row register's clock to its
+   output, 0.39 ns in the buffer that feeds its 32 decode gates, 0.46 ns in
+   the a21oi decode gate and 0.40 ns in the buffer to the port. The worst
+   setup slack is -1.19 ns there, +0.32 ns at the fast corner and -0.04 ns
+   at tt with the stretch mode's 10 ns clock. The register alone takes
+   0.59 ns at the slow corner's smallest load (dfrtp_1 in the kit's
+   Liberty), so the budget cannot be met with a decode gate behind the
+   register. The whole-converter decks switch the unit lines about 1.2 ns
+   after the controller's clock at ss (one register and one decode gate
+   from Liberty), and the routed controller about 3.9 ns after it, with
+   1.70 ns of clock tree. The RTL is unchanged, and the row
+   flow_setup_slack stays pending.
+
+Power-down deck doubled
+   With the routed controller in place of the Yosys netlist, ``signoff sim
+   signoff/kerbstep.toml powerdown --corner ff`` took 752 s of CPU and
+   8.8 GB of memory, against 383 s in run D. The routed netlist's buffers,
+   clock tree and larger cells raise the deck from 38,080 equations to
+   72,934. The supply current reads 1.05 uA (0.64 uA of it on vddd),
+   against 0.58 uA with the Yosys netlist.
+
 2. Ramp array layout
 ====================
 

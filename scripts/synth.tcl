@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# synth.tcl  controller to sky130_fd_sc_hd gates for the powerdown deck
+# synth.tcl  controller to sky130_fd_sc_hd gates by Yosys alone
 # ------------------------------------------------------------------------------
 
 yosys -import
