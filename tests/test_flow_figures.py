@@ -11,6 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import flow_figures as flow  # noqa: E402
 
+# The router's list after its fifth iteration, the antenna checker on this
+# design's global routes with the partial area ratio cut to 30, and the
+# corner report of the committed flow.
 CASES = Path(__file__).resolve().parent / "cases"
 DRC = (CASES / "flow_route_drc.rpt").read_text()
 ANTENNAS = (CASES / "flow_antennas.log").read_text()
