@@ -14,6 +14,10 @@ GATES    := build/synth/kerbstep_ctrl_gates.spice
 MODEL    := build/model/kerbstep_model_tb
 LOGIC    := build/logic/logic_bench
 
+FLOW_DIR := build/flow
+ROUTED_V := $(FLOW_DIR)/results/sky130hd/kerbstep_ctrl/base/6_final_cells.v
+ROUTED   := $(FLOW_DIR)/kerbstep_ctrl_gates.spice
+
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ARRAY    := signoff/ramp_array.toml
 GDS      := build/layout/ramp_array.gds
@@ -21,9 +25,9 @@ PLOT     := doc/ramp_array_layout.png
 STEP_PNG := doc/ramp_step.png
 WAKE_PNG := doc/wakeup_frame.png
 
-.PHONY: all cosim synth model logic generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
+.PHONY: all cosim synth routed model logic generated sim corners test layout drc lvs pex plots model-check ramp-hist flow clean
 
-all: cosim synth model logic layout
+all: cosim synth routed model logic layout
 
 # ------------------------------------------------------------------------------
 # Controller builds
@@ -77,6 +81,27 @@ $(LOGIC): $(RTL) model/kerbstep_model.sv benches/logic_bench.sv
 	    $(RTL) model/kerbstep_model.sv benches/logic_bench.sv \
 	    > build/logic/verilator.log 2>&1 || { tail -20 build/logic/verilator.log; exit 1; }
 	cp build/logic/obj/Vlogic_bench $@
+
+# ------------------------------------------------------------------------------
+# Routed controller
+# ------------------------------------------------------------------------------
+
+flow:
+	bash scripts/flow.sh $(FLOW_DIR)
+
+routed: $(ROUTED)
+
+$(ROUTED_V): $(RTL) $(wildcard flow/*) scripts/flow.sh scripts/flow_figures.py
+	bash scripts/flow.sh $(FLOW_DIR)
+
+# The routed netlist keeps its own buffers and clock tree, and its ports
+# take the order of the synthesised RTL.
+$(ROUTED): $(ROUTED_V) $(GATES) scripts/netlist_to_spice.py
+	TMPDIR=/tmp yosys -p "read_liberty -lib $(TT_LIB); read_verilog $(ROUTED_V); \
+	    hierarchy -top kerbstep_ctrl; write_json $(FLOW_DIR)/kerbstep_ctrl_routed.json" \
+	    > $(FLOW_DIR)/yosys.log 2>&1 || { tail -20 $(FLOW_DIR)/yosys.log; exit 1; }
+	$(PYTHON) scripts/netlist_to_spice.py --max-fanout 0 --ports-like build/synth/kerbstep_ctrl.json \
+	    $(FLOW_DIR)/kerbstep_ctrl_routed.json $@
 
 # ------------------------------------------------------------------------------
 # Generated sources, committed with their generators
