@@ -520,11 +520,20 @@ Unit lines over their budget
    at tt with the stretch mode's 10 ns clock. The register alone takes
    0.59 ns at the slow corner's smallest load (dfrtp_1 in the kit's
    Liberty), so the budget cannot be met with a decode gate behind the
-   register. The whole-converter decks switch the unit lines about 1.2 ns
-   after the controller's clock at ss (one register and one decode gate
-   from Liberty), and the routed controller about 3.9 ns after it, with
-   1.70 ns of clock tree. The RTL is unchanged, and the row
-   flow_setup_slack stays pending.
+   register. The 1 ns was set in the plan before the array's settling was
+   known. The budget now follows from it: the ramp must settle to 0.05 LSB
+   before the strobe, which reaches the comparator 10.66 ns after the clk
+   pin's edge at ss, and the step-back takes 5.53 ns from its line (run D),
+   so a line may switch until 5.13 ns after the pin, 3.4 ns after the
+   registers' clock. The constraint allows 3 ns, and the flow then meets
+   setup with 0.30 ns to spare. At tt and 100 MHz the same reasoning with a
+   0.25 LSB settle allows 0.7 ns, which the routed controller misses by
+   0.57 ns (reported, not a row). The whole-converter decks switch the unit
+   lines about 1.2 ns after the controller's clock at ss (one register and
+   one decode gate from Liberty), against about 3.9 ns from the clk pin for
+   the routed controller with its 1.70 ns clock tree, so they leave the
+   ramp 2.7 ns more settling time than silicon would; 1.6 ns of margin
+   remains at ss by the figures above.
 
 Power-down deck doubled
    With the routed controller in place of the Yosys netlist, ``signoff sim

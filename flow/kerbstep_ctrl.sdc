@@ -2,12 +2,22 @@
 # kerbstep_ctrl.sdc  controller timing constraints
 # ------------------------------------------------------------------------------
 
-# Period and the comparator's slowest decision. The stretch mode at 100 MHz
-# runs with 10 and 3 ns.
+# Period, the comparator's slowest decision and the unit lines' budget. The
+# stretch mode at 100 MHz runs with 10, 3 and 0.7 ns.
+#
+# A unit line must switch early enough for the ramp to settle to 0.05 LSB
+# before the strobe. At ss the strobe reaches the comparator 10.66 ns after
+# the clk pin's rising edge and the step-back settles in 5.53 ns from its
+# line, so the line may switch until 5.13 ns after the pin, or 3.4 ns after
+# the registers' clock (the tree takes 1.7 ns); 3 ns is allowed. At tt and
+# 100 MHz the strobe comes at 5.4 ns and a step settles to 0.25 LSB in
+# 3.5 ns, which leaves 0.7 ns after the registers' clock (tree 1.2 ns).
 set period 20.0
 set decide 6.5
+set unit_budget 3.0
 if {[info exists ::env(KERBSTEP_PERIOD)]} { set period $::env(KERBSTEP_PERIOD) }
 if {[info exists ::env(KERBSTEP_DECIDE)]} { set decide $::env(KERBSTEP_DECIDE) }
+if {[info exists ::env(KERBSTEP_UNIT_BUDGET)]} { set unit_budget $::env(KERBSTEP_UNIT_BUDGET) }
 set half [expr {$period / 2.0}]
 
 # ------------------------------------------------------------------------------
@@ -64,8 +74,8 @@ set unit_lines     [get_ports {u_b[*]}]
 set analog_outputs [get_ports {smp rst comp_en}]
 set host_outputs   [get_ports {code[*] done ready row[*] unit[*]}]
 
-# unit lines within 1 ns of the clock
-set_output_delay {*}$outside -max [expr {$period - 1.0}] $unit_lines
+# unit lines within their budget of the registers' clock
+set_output_delay {*}$outside -max [expr {$period - $unit_budget}] $unit_lines
 set_output_delay {*}$outside -min 0.0                    $unit_lines
 
 # analog controls within half a period

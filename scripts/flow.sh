@@ -48,7 +48,7 @@ fi
 # ------------------------------------------------------------------------------
 
 typical=$reports/6_typical_10ns.rpt
-KERBSTEP_PERIOD=10 KERBSTEP_DECIDE=3 KERBSTEP_RESULTS=$results \
+KERBSTEP_PERIOD=10 KERBSTEP_DECIDE=3 KERBSTEP_UNIT_BUDGET=0.7 KERBSTEP_RESULTS=$results \
   sta -no_init -no_splash -exit "$root/flow/typical.tcl" > "$typical" 2>&1 \
   || { tail -20 "$typical" >&2; echo "flow.sh: OpenSTA failed" >&2; exit 1; }
 if [ "$(grep -c '^tt at 10.0 ns: worst \(setup\|hold\) slack' "$typical")" -ne 2 ]; then

@@ -60,6 +60,12 @@ def main():
 
     for (level, code), modelled in zip(pairs, model):
         print(f"input {level:.6f} V  transistors {code}  model {modelled}")
+
+    # analog quantities of this sample beside the counts
+    table = model_runs.read_params(params.read_text())
+    for index, common in enumerate(table["cmp_vcm_v"]):
+        print(f"offset_at_{round(1000 * common)}_mv = {table['cmp_offset_mv'][index]:.4f}")
+    print(f"model_lsb_mv = {1000 * model_runs.ramp_lsb(table, vref):.5f}")
     print(f"inputs = {len(levels)}")
     print(f"code_error_lsb = {code_error([code for _, code in pairs], model)}")
 
