@@ -8,7 +8,7 @@ model_comparator testbench
 .param vd             = 0
 .param timed          = 0
 .param rin            = 1k
-.param cycles         = 2
+.param cycles         = 3
 .param od_0           = 0.45m
 .param od_1           = 2m
 .param od_2           = 10m
@@ -70,27 +70,29 @@ xflop       clk_i  out  vss  vss  vddd  vddd  flop  sky130_fd_sc_hd__dfxtp_1
 * Inputs
 *------------------------------------------------------------------------------
 
-* Through rin onto 2.4 pF each, at vcm +- vd/2. With timed set, the
-* difference steps at each rising clk edge: every other decision is a clear
-* 0 (10 mV below vd) and the one after it a 1 at od_first, od_1, od_2 and
-* od_3 above vd, because a decision depends on the one before it by some
-* tenths of a millivolt and the converter decides a trip after a 0. A
-* bisection trial is the first pair with od_first at 0. With rin at 1 TOhm
-* the inputs float from their operating point, and a known charge goes onto
-* each after the last decision, for its capacitance.
+* Through rin onto 2.4 pF each, at vcm +- vd/2. A decision depends on the
+* ones before it by some tenths of a millivolt near 0 V at ss, so with timed
+* set the difference steps at each rising clk edge as in the fine search:
+* one decision far below (50 mV) to clear the latch from its operating
+* point, then each decision under test at od_first, od_1, od_2 and od_3
+* above vd after one at 4.5 mV (an LSB) below it. A bisection trial is the
+* first three with od_first at 0. With rin at 1 TOhm the inputs float from
+* their operating point, and a known charge goes onto each after the last
+* decision, for its capacitance.
 .param s = {timed/2}
 .param od_first = {od_0}
-.param clear = 10m
+.param below = 4.5m
+.param clear = 50m
 vpos     pos_src  0        {vcm + vd/2}
 vneg     neg_src  0        {vcm - vd/2}
-vstep_p  pos_mid  pos_src  pwl(0 {-s*clear} 11n {-s*clear} 11.2n {s*od_first} 31n {s*od_first} 31.2n {-s*clear}
-+                              51n {-s*clear} 51.2n {s*od_1} 71n {s*od_1} 71.2n {-s*clear}
-+                              91n {-s*clear} 91.2n {s*od_2} 111n {s*od_2} 111.2n {-s*clear}
-+                              131n {-s*clear} 131.2n {s*od_3} 151n {s*od_3} 151.2n {-s*clear})
-vstep_n  neg_mid  neg_src  pwl(0 {s*clear} 11n {s*clear} 11.2n {-s*od_first} 31n {-s*od_first} 31.2n {s*clear}
-+                              51n {s*clear} 51.2n {-s*od_1} 71n {-s*od_1} 71.2n {s*clear}
-+                              91n {s*clear} 91.2n {-s*od_2} 111n {-s*od_2} 111.2n {s*clear}
-+                              131n {s*clear} 131.2n {-s*od_3} 151n {-s*od_3} 151.2n {s*clear})
+vstep_p  pos_mid  pos_src  pwl(0 {-s*clear} 11n {-s*clear} 11.2n {-s*below} 31n {-s*below} 31.2n {s*od_first}
++                              51n {s*od_first} 51.2n {-s*below} 71n {-s*below} 71.2n {s*od_1}
++                              91n {s*od_1} 91.2n {-s*below} 111n {-s*below} 111.2n {s*od_2}
++                              131n {s*od_2} 131.2n {-s*below} 151n {-s*below} 151.2n {s*od_3})
+vstep_n  neg_mid  neg_src  pwl(0 {s*clear} 11n {s*clear} 11.2n {s*below} 31n {s*below} 31.2n {-s*od_first}
++                              51n {-s*od_first} 51.2n {s*below} 71n {s*below} 71.2n {-s*od_1}
++                              91n {-s*od_1} 91.2n {s*below} 111n {s*below} 111.2n {-s*od_2}
++                              131n {-s*od_2} 131.2n {s*below} 151n {s*below} 151.2n {-s*od_3})
 rpos     pos_mid  inp  {rin}
 rneg     neg_mid  inn  {rin}
 xcp      inp  vss  sky130_fd_pr__cap_mim_m3_1  w=34  l=34
@@ -108,11 +110,11 @@ ineg     0  inn  pwl(0 0 {t_charge} 0 {t_charge + 0.1n} {charge_current}
 *------------------------------------------------------------------------------
 
 * Offsets first: at each of the seven common modes, eight halvings of
-* +-25 mV leave 0.2 mV, each trial a clear 0 and then the decision at vd,
-* read just before the second clk rise. An offset outside the range ends at
-* its edge. Then the delays at three common modes, of the rising decisions
-* 1, 3, 5 and 7 about their offsets, decision m starting at the clk fall at
-* 1 ns + 20 m ns, or 1 s for one that never came. Last the kick, the drift of the floating inputs over
+* +-25 mV leave 0.2 mV, each trial read just before the third clk rise. An
+* offset outside the range ends at its edge. Then the delays at three common
+* modes, of the rising decisions 2, 4, 6 and 8 about their offsets, decision
+* m starting at the clk fall at 1 ns + 20 m ns, or 1 s for one that never
+* came. Last the kick, the drift of the floating inputs over
 * decisions 1 to 8 at 0.6 V, for a 0 and a 1 decision.
 .control
 save v(out) v(clk) v(comp_clk) v(inp) v(inn)
@@ -138,7 +140,7 @@ while k < 7
     alterparam vcm = $&level
     alterparam vd = $&middle
     reset
-    tran 0.5n 30.5n
+    tran 0.5n 50.5n
     let last = length(v(out)) - 1
     if v(out)[last] > const.supply/2
       let const.high = const.middle
@@ -173,12 +175,12 @@ while j < 3
     meas tran strobe_delay trig v(clk) val=$&half fall=2 targ v(comp_clk) val=$&half rise=2
     print strobe_delay
   end
-  let m = 1
+  let m = 2
   while m < 9
     let t_from = 1n + 20n*m - 0.5n
     let delay = 1
     meas tran delay trig v(comp_clk) val=$&half td=$&t_from rise=1 targ v(out) val=$&half td=$&t_from rise=1
-    let point = 4*const.j + floor((m - 1)/2)
+    let point = 4*const.j + m/2 - 1
     echo "delay_rise_$&point = $&delay"
     let m = m + 2
   end

@@ -384,6 +384,19 @@ Lower offset, moved decisions near 0 V at ff
    designs and their runs are recorded in the document *kerbstep
    comparator offset attempts*.
 
+Comparator decisions depend on the ones before
+   The model's block runs first found the offset from a fresh start and
+   timed each 0.45 mV decision after one 10 mV below. At ss, sample 4 of
+   ``signoff sim signoff/kerbstep.toml linearity --corner ss``, the first
+   decision after the operating point never cleared the output latch, the
+   0.45 mV decision near 0 V was then read as never made, and the model
+   lost every small decision there, 0.56 LSB of DNL at the first codes of
+   each row. A decision 50 mV below moves the next one's trip point by more
+   than 0.45 mV near 0 V at ss. The deck now clears the latch with a 50 mV
+   decision, and takes both the offset and each timed decision after one an
+   LSB below, as the fine search makes them; the five samples at ss then
+   gave at most 0.066 LSB of DNL.
+
 1.5 Conversion deck
 -------------------
 
