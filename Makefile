@@ -178,8 +178,8 @@ model-check: all
 # the histogram of the typical corner's nominal run, drawn for the datasheet
 ramp-hist: all
 	rm -rf build/ramp_hist
-	signoff sim $(CONFIG) linearity --corner tt --out build/ramp_hist
-	$(PYTHON) scripts/plot_linearity.py build/ramp_hist/spec/linearity/*/linearity.csv \
+	signoff sim $(CONFIG) linearity --corner tt --samples 0 --out build/ramp_hist
+	$(PYTHON) scripts/plot_linearity.py build/ramp_hist/spec/linearity/tt/linearity.csv \
 	    doc/linearity.png --transfer doc/transfer.png --title "Model, typical corner, extracted array"
 
 clean:

@@ -15,8 +15,7 @@ concrete failing case, and the plan was changed. A second review later added
 the cases C1 to C3, and a review of the first cut and of the plan for the
 drawn array and the model added R1 to R9. No limit of the specification was
 eased. The table gives each fault, its severity, the fix and the test or run
-that covers it. R6 and R9 concern the behavioural model, which is not built
-yet, so they stand open in the pending list.
+that covers it. Run E is the sign-off run of .ci/run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -45,14 +44,17 @@ yet, so they stand open in the pending list.
        units). Bridge thresholds are both at half the supply. A late
        decision counts as the previous one (the comparator's output latch).
      - Project row unit_map (bench unit_map walks all 256 lines through
-       the wrapper and bridges); logic_bench is not built yet (pending).
+       the wrapper and bridges); row logic_bench, whose late file loses
+       every decision under about 1.3 mV at the capture edge and checks the
+       codes that the previous decision then gives.
    * - DR3
      - done pulsed only on a changed code, so a repeated code gave no done.
      - medium
      - done pulses at e48 of every completed frame; a frame cut by pd or
        rst_n gives none.
      - Bench conversion (codes read at each frame end, repeated levels in
-       the search); logic_bench pending.
+       the search); row logic_bench (done at e48 of every completed frame,
+       777 repeated codes, none for nine cut frames).
    * - DR4
      - Error taken as code minus position counted quantisation (0.75 LSB
        for a perfect converter at p = 143.75), and an endpoint line on the
@@ -80,7 +82,9 @@ yet, so they stand open in the pending list.
        (see C1); the comparator's budget is 6.5 ns. The conversion deck
        prints the smallest margin from a comparator output change to the
        next rising edge.
-     - Figure conversion.compare_margin_ns; flow rows pending.
+     - Figure conversion.compare_margin_ns; rows flow_setup_slack and
+       flow_hold_slack with cmp's input delay of 16.5 ns; the 10 ns
+       typical case is reported by make flow.
    * - DR7
      - A comparator pair sized for offset kicks about 21 fC into each
        floating node; a 10 % node mismatch leaves 0.19 LSB differential,
@@ -90,7 +94,9 @@ yet, so they stand open in the pending list.
      - C_hold is 256 units of the array's own geometry with a replica of
        the reset switch junction and of the ramp wiring, so the two nodes
        match. The kick is budgeted per decision.
-     - Bench comparator_kick (project figures); row dnl pending (model).
+     - Bench comparator_kick (project figures); rows dnl and
+       missing_codes, whose model takes each decision's kick on both nodes
+       from the block runs.
    * - DR8
      - A whole-converter frame costs minutes of CPU, so the planned frame
        counts overran 30 minutes on 8 cores.
@@ -144,7 +150,8 @@ yet, so they stand open in the pending list.
      - medium
      - Coarse steps and the step-back are held to settle within 0.05 LSB
        in the same 8 ns.
-     - Project row ramp_settle_tight (bench ramp_step).
+     - Project row ramp_settle_tight (bench ramp_step); row dnl, whose
+       model takes each step's settling.
    * - R1
      - The power-down figure was taken with the clock stopped (0.58 uA at
        ff); with the clock left running for a 4-cycle wake-up it read
@@ -171,8 +178,8 @@ yet, so they stand open in the pending list.
      - The code is held through power-down and cleared by rst_n only, as
        the README's port table states.
      - Project row code_held (bench conversion reads the code during and
-       after both power-down pulses); logic_bench is not built yet
-       (pending).
+       after both power-down pulses); row logic_bench (code held through
+       pd, cleared by rst_n).
    * - R4
      - The conversion deck ran 15 frames a corner, about 15 minutes
        alone, before the extracted array and the model's benches were
@@ -196,9 +203,16 @@ yet, so they stand open in the pending list.
        the whole converter at one seed are different chips, and a model
        check with mismatch fails on most seed sets.
      - high
-     - The locked model_agreement row runs at nominal; a project row with
-       one mismatch sample takes its parameters from the same netlist.
-     - Open: the model and model_check are not built yet (pending model).
+     - The locked model_agreement row runs at nominal. The block decks
+       instantiate the comparator, the sampler, the reset switch and the
+       array first, in the order of the converter's core, which itself
+       comes first in the converter's deck, and name the feed resistors'
+       model, whose draws ngspice takes before any device's.
+     - Project row model_agreement_mismatch (two samples a corner, the
+       fewest that signoff draws); tests/test_mismatch_draws.py prints the
+       drawn threshold shifts of five devices in every block deck and in
+       the converter at one seed and finds them equal, and unequal for a
+       deck in another order.
    * - R7
      - Capacitance-only extraction merges the VREF decoupling and the
        drivers into one node, so a bench misses the rail resistance that
@@ -225,4 +239,5 @@ yet, so they stand open in the pending list.
      - medium
      - Offset at seven common modes with shape-preserving interpolation;
        model_check inputs near 0.35 V and 0.9 V.
-     - Open: the model is not built yet (pending model).
+     - Rows dnl, inl (stretch) and model_agreement; the model's Fritsch
+       and Carlson interpolation in model/kerbstep_model.sv.
