@@ -9,6 +9,9 @@ model_check testbench
 
 .include $ROOT/benches/converter_bench.inc
 
+* no power-down pulse in this run
+vpd_wake  pd_wake_src  0  0
+
 * Inputs, in volts with the nominal LSB of 4.453 mV:
 *   0.011133   p = 2.5, bottom of the range
 *   0.35       lower handover of the comparator's input pairs

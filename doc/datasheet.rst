@@ -123,12 +123,71 @@ RESULTS
 6. Linearity
 ============
 
-LINEARITY
+The linearity rows come from the behavioural model, model/kerbstep_model.sv,
+a timed SystemVerilog model with real-valued vin and vref ports around the
+controller's own RTL. Its parameters come from short block runs at the same
+corner and seed (bench linearity and model_check, decks
+benches/model_sampler.sp, model_ramp.sp and model_comparator.sp), which
+instantiate the comparator, the sampler, the reset switch and the extracted
+array in the order of the converter's core, so that a mismatch sample draws
+the devices of the converter itself. The model takes the quantities in the
+table below.
+
+==============================  ============================================
+Quantity                        Model
+==============================  ============================================
+Sampler                         Held voltage at five input levels: gain and
+                                a piecewise-linear pedestal
+Ramp                            Each unit's own weight from a staircase on
+                                the extracted array; the charge balance
+                                (C_units + C_par0) V + C_slope V^2/2 =
+                                VREF sum(C_raised) + Q_kick, from the ramp's
+                                reset level
+Settling                        One time constant, the worst of a coarse
+                                step, the step-back and a fine step, after
+                                the clock-to-step delay
+Comparator offset               Seven common modes from 0.05 V to 1.1 V,
+                                shape-preserving cubic between them, taken
+                                after a clear 0 decision
+Comparator delay                Against overdrive (0.45 to 50 mV) at three
+                                common modes; a decision not resolved by the
+                                capture edge is lost and the previous one
+                                captured
+Kick                            Charge left on the ramp and on the hold node
+                                by a 0 and by a 1 decision
+==============================  ============================================
+
+The model converts a sweep from 8 LSB below zero to 8 LSB above full scale
+in steps of 1/16 LSB, and the code histogram gives DNL and INL on the line
+through the transitions into codes 1 and 255. The plots below come from
+``make ramp-hist`` (the typical corner, nominal devices).
+
+.. image:: transfer.png
+
+.. image:: linearity.png
+
+LINEARITY_FIGURES
 
 7. Settling and wake-up
 =======================
 
-SETTLING
+The plot below shows the ramp on the extracted array at the typical corner
+around a coarse row step (240 to 256 units), the 31-unit step-back and a
+fine step, with the strobe 10 ns after each edge and a band of 0.25 LSB
+about the settled value (``make plots``, bench ramp_step_plot of
+benches/array_plots.toml). The steps settle to 0.25 LSB in 3.51 ns, 2.59 ns
+and 2.40 ns from their unit lines' edges.
+
+.. image:: ramp_step.png
+
+The plot below shows the first conversion after a power-down at the typical
+corner, whole converter with the extracted array and the cosimulated
+controller, for a mid-scale input of 0.5674 V (``make plots``, bench
+wakeup_plot of benches/converter_plots.toml). pd is released at 160.3 ns,
+ready rises at the third edge and e0 is the fourth, the search steps back
+at e22 and done comes at e48 with code 127, the input's own bin.
+
+.. image:: wakeup_frame.png
 
 8. Power
 ========
@@ -138,12 +197,43 @@ POWER
 9. Noise
 ========
 
-NOISE
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise figures are estimates from ``.noise`` in the
+blocks' static states (bench noise, ``signoff sim signoff/kerbstep.toml
+noise --corner tt``, schematic), listed in the table below.
+
+======================================  ===========  ====================
+Source                                  rms          In LSB (4.45 mV)
+======================================  ===========  ====================
+Sampler, track state, sampled on hold   36.5 uV      0.008
+Comparator, input-referred, NMOS pair   315 uV       0.071
+Comparator, input-referred, PMOS pair   197 uV       0.044
+======================================  ===========  ====================
+
+The sampler's figure is integrated over all frequencies with the switch on,
+against 39.0 uV for kT/C of the 2720 fF hold node; the kit's channel-noise
+model gives an on switch less than 4kT/R. The comparator's is taken at the
+start of its evaluation, with its inner nodes held at their reset levels,
+over a 206 MHz noise bandwidth that follows from its 2.43 ns integration
+time. Each pair alone is listed, and the larger is taken as the estimate.
 
 10. Layout
 ==========
 
-LAYOUT
+The array and its driver row are drawn by layout/ramp_array.tcl in Magic
+from the kit's device generators: 16 by 16 units at a pitch of 10.6 um by
+3.6 um in a ring of dummy units, one metal 4 strap over each column joined
+in a bus beyond the north dummies, and each unit's bottom plate on its own
+lane under a metal 3 VSS shield down to its inverter in the driver row.
+The VREF decoupling (25 pF of MOS capacitors) sits under the unit lines and
+reaches the drivers through metal resistors, so that the capacitance-only
+extraction keeps the rail between them. The array is 189.6 um by 108.6 um.
+The picture below is generated from the GDS by ``make plots``.
+
+.. image:: ramp_array_layout.png
+
+The controller is placed and routed by the kit's stock OpenROAD flow on
+sky130hd (``make flow``) on a 154 um square die at 30 % utilisation.
 
 11. Verification
 ================
