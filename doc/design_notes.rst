@@ -495,6 +495,15 @@ Bracket refused for rounding
    1/8 of the measured LSB. The search now closes at 0.9/8 of the nominal
    LSB.
 
+Model check stuck at ss
+   ``signoff sim signoff/kerbstep.toml model_check --corner ss`` ran over
+   its 30 minutes without a frame, where tt and ff took 7 minutes. Its deck
+   left the power-down pulse input of the host's pd gate (pd_wake_src)
+   without a source, which only the conversion deck's search block gives,
+   so the operating point failed and ngspice's transient fallback made no
+   headway at ss. The deck now ties it low, and the operating point
+   converges at once.
+
 1.6 Controller flow
 -------------------
 
