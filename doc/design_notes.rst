@@ -565,6 +565,39 @@ Power-down deck doubled
    72,934. The supply current reads 1.05 uA (0.64 uA of it on vddd),
    against 0.58 uA with the Yosys netlist.
 
+Power-down deck over its budget with the routed controller
+   The plan budgets 6 minutes of CPU a run for the powerdown deck (the
+   design plan, section 4.6). With the latched clock gate the deck read
+   1.59 uA at ff, 1.09 uA with the clock stopped and 1.59 uA with it
+   running, where the gate's own latch and clock pin switch on vddd. Three
+   cuts of its time were tried with ``signoff sim signoff/kerbstep.toml
+   powerdown --corner ff``, each beside three to five other jobs, and are
+   listed in the table below. ngspice reported 61,927 equations and about
+   five Newton iterations a time point, 36 ms a load of the matrix.
+
+   ==========================================  ======  ===========  =========
+   Deck                                        CPU s   Current uA   Kept
+   ==========================================  ======  ===========  =========
+   As kept (frame cut at e20, waits 8 cycles)  840     1.592        yes
+   Device bypass                               778     1.609        no
+   Frame cut at e14, waits of 4 and 2 cycles   749     1.405        no
+   No frame, pd high from the start            387     1.577        no
+   ==========================================  ======  ===========  =========
+
+   Bypass saved 7 % and moved the vref current, as it did in the
+   conversion deck. The shorter frame and waits saved 11 %, but vdda read
+   0.41 uA against 0.60 uA, so the analog nodes had not settled and the
+   figure was low. Without a frame the deck still took 387 s, of which
+   about 210 s went to reading, expanding and setting up the kit cells
+   before the first time point, and the registers that pd does not clear
+   start where the operating point puts them. The routed controller is
+   simulated as transistors nowhere else, and the ramp's peak shows that it
+   ran the frame, so the deck is kept as it was and the budget stays in the
+   pending list. A cycle costs about 8 s with the clock stopped inside the
+   macro and about 18 s with it running, so the set-up and the 26 clocked
+   cycles up to e20 need about 680 s, and no frame fits 6 minutes beside
+   the set-up.
+
 2. Ramp array layout
 ====================
 
