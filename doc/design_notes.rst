@@ -247,6 +247,16 @@ Settling slower on the extracted array
    its neighbours' lanes and its driver carries about 24 fF instead of
    10 fF. The steps still settle within 8 ns at every corner.
 
+VREF power over its budget from the lane coupling
+   The extracted array drew 6.17 uW from VREF at tt and 1 MS/s against the
+   plan's 4 uW, 2.02 uW of it in the coupling between lanes of consecutive
+   rows, which rose a cycle apart. The caps of each column in rows 0 to 14
+   now form one row of the thermometer, array row 15 stays the last row, and
+   row 15's lane is held 0.49 um off row 14's. The array draws 4.58 uW,
+   and settling at ss went from 4.57 ns to 4.36 ns. The attempts and the
+   reasons that 4 uW is not reached by lane order are in the document
+   kerbstep ramp array VREF power attempts.
+
 Ramp wiring on metal 5, and the narrowed straps
    The third drawing aimed at ramp_parasitic first carried the straps and the
    bus on metal 5, over a via4 on each unit's top plate or on a metal 4
@@ -578,11 +588,14 @@ plates are tied to the gap shields. Each column's units have one metal 4
 strap over them, which every unit's top plate joins at the same place, and
 the straps meet in a bus beyond the north dummy row. Each unit's bottom
 plate reaches its own lane, in the column gap east of it, through a via2 at
-the same place in every unit. The lanes run south under a continuous metal 3
-VSS shield to a fan-out and the driver row, where 4 by 4 inverters sit under
-each column. The unit lines enter from the south edge on metal 3 and never
-reach the array. The decoupling lies under the unit lines, south of the
-driver row. The macro is 189.6 um by 108.6 um (20 592 um2).
+the same place in every unit. The caps of column k in rows 0 to 14 and the
+cap of column 15 in row k are row k of the thermometer, and array row 15 is
+its row 15, so the lanes that share a gap rise at the same coarse step. The
+lanes run south under a continuous metal 3 VSS shield to a fan-out and the
+driver row, where 4 by 4 inverters sit under each column. The unit lines
+enter from the south edge on metal 3 and never reach the array. The
+decoupling lies under the unit lines, south of the driver row. The macro
+is 189.6 um by 108.6 um (20 592 um2).
 ``doc/ramp_array_layout.png`` is generated from the GDS by ``make plots``.
 
 2.2 Rails and decoupling
@@ -630,9 +643,12 @@ left out of the netlist, about 10 ps by the sweep.
 ----------------
 
 The extracted capacitance from each bottom plate to the ramp, besides the
-cap device, is 828 aF to 860 aF (mean 852 aF). ``signoff sim
+cap device, is 828 aF to 861 aF (mean 852 aF). ``signoff sim
 signoff/kerbstep.toml unit_weights --corner tt,ss,ff`` puts the unit weights
-within -0.24 % and +0.08 % of their mean at tt, and the weights alone give an
-endpoint INL of at most 0.013 LSB (ff). Row 15 gains 6 aF from the strap and
-bus north of it, row 0 loses 5 aF, and column 15 loses 20 aF because its east
-neighbour is a dummy column whose top plates are on VSS.
+within -0.24 % and +0.09 % of their mean at tt, and the weights alone give an
+endpoint INL of at most 0.015 LSB (ff). Array row 15 gains 6 aF from the
+strap and bus north of it, array row 0 loses 5 aF, and the caps of column 15
+lose 20 aF because their east neighbour is a dummy column whose top plates
+are on VSS. Those caps are the last unit of thermometer rows 0 to 14, one a
+row, which moved the INL from 0.013 LSB with the array's rows as the
+thermometer's.

@@ -2,7 +2,8 @@
 # ramp_array.tcl  ramp array and driver row, drawn from the kit's generators
 #------------------------------------------------------------------------------
 
-# Units are um. Unit N = 16 * row + column sits at row `row` of the ramp.
+# Units are um. Rows and columns are the array's own, and unit_of names the
+# unit line that drives each cap.
 # Run from the project root with the kit's magicrc; writes build/layout.
 
 drc off
@@ -21,9 +22,11 @@ set columns         16
 set column_pitch    10.6
 set row_pitch       3.6
 
-# lane of unit row r in its column's east gap, and the gap's VSS shield
+# lane of unit row r in its column's east gap, and the gap's VSS shield. Row
+# 15's lane is held off row 14's, because the two rise at different steps.
 set lane_start      2.75
 set lane_pitch      0.28
+set last_lane       7.30
 set shield_west     2.38
 set shield_east     7.48
 
@@ -190,6 +193,21 @@ proc driver_of {r c} {
 }
 set lane_offset {1.22 0.94 0.66 0.27}
 
+# Unit line of the cap at row r, column c. The caps of a column in rows 0
+# to 14 are one row of the thermometer, so the lanes in a gap rise together
+# and their coupling draws nothing from VREF. Array row 15 stays the last
+# thermometer row, whose step ramp_step reads for the ramp parasitic, and
+# column 15 gives one cap to each other row.
+proc unit_of {r c} {
+    if {$r == 15} {
+        return [expr {240 + $c}]
+    }
+    if {$c == 15} {
+        return [expr {16 * $r + 15}]
+    }
+    return [expr {16 * $c + $r}]
+}
+
 #------------------------------------------------------------------------------
 # Units and dummy ring
 #------------------------------------------------------------------------------
@@ -258,6 +276,9 @@ for {set c 0} {$c < $columns} {incr c} {
     for {set r 0} {$r < $rows} {incr r} {
         set y [row_y $r]
         set lane [expr {$x + $lane_start + $r * $lane_pitch}]
+        if {$r == 15} {
+            set lane [expr {$x + $last_lane}]
+        }
         lassign [driver_of $r $c] g j
         set target [expr {[driver_x $g] + [lindex $lane_offset $j]}]
 
@@ -322,7 +343,7 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         lassign [driver_of $r $c] g j
         set track [expr {[driver_x $g] + [lindex $track_offset $j]}]
-        pin u_b_[expr {16 * $r + $c}] m3 [expr {$track - 0.15}] $south_edge \
+        pin u_b_[unit_of $r $c] m3 [expr {$track - 0.15}] $south_edge \
             [expr {$track + 0.15}] [expr {$south_edge + 0.3}]
     }
 }
