@@ -160,7 +160,11 @@ voltage-dependent part 6.8 fF. The unit map bench at tt found no unit
 miswired and none left unchecked. ``signoff sim signoff/kerbstep.toml
 unit_weights --corner tt,ss,ff`` gives an INL of the weights alone of
 0.015 LSB at ff against 0.013 LSB before, because the 20 aF light caps of
-column 15 are now the last unit of 15 rows. This drawing is kept.
+column 15 are now the last unit of 15 rows. ``signoff sim
+signoff/kerbstep.toml conversion --corner tt`` put every fixed input within
+0.007 LSB of its bin and both wake-up frames in their own bins, with an LSB
+of 4.453 mV and the transition into code 1 at 4.09 mV. This drawing is
+kept.
 
 6. Figures of the attempts
 ==========================
