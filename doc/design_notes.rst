@@ -608,6 +608,18 @@ Power-down deck over its budget with the routed controller
    cycles up to e20 need about 680 s, and no frame fits 6 minutes beside
    the set-up.
 
+Unit lines late in the stretch mode
+   At tt and 100 MHz every unit line misses its 0.7 ns after the
+   registers' clock, the worst by 0.57 ns, and switches 2.157 ns after the
+   clk pin's edge against the 1.9 ns that the strobe allows, because each
+   thermometer register feeds 32 decode gates through a buffer tree, which
+   takes at least 0.86 ns in the kit's fastest cells. Four copies of each
+   thermometer with the flow's repair aimed at the stretch mode came
+   closest, 1.994 ns from the pin, for 128 more registers, 46 % more
+   Liberty leakage and 39 % more transistors in the power-down deck, and
+   were not kept. The floor and the four attempts are in the document
+   *kerbstep unit-line timing attempts*.
+
 2. Ramp array layout
 ====================
 
