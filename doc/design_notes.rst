@@ -397,6 +397,16 @@ Comparator decisions depend on the ones before
    LSB below, as the fine search makes them; the five samples at ss then
    gave at most 0.066 LSB of DNL.
 
+Power and decision time at the crossing
+   The analog supply drew 15.7 uW at tt against the comparator's 12 uW
+   budget, and the decision at ss with low R and C and vcm 0.6 V took
+   6.97 ns. Near mid-range at ss the NMOS tail, in triode, sets how fast
+   nd_p and nd_n fall, and every decision discharged both stages in full.
+   The tail is now 1.5 um wide, the precharge, latch and drain junctions
+   are lighter, and a NOR of the latch nodes cuts both stages from their
+   tails once decided. The three designs and their runs are recorded in
+   the document *kerbstep comparator power and speed attempts*.
+
 1.5 Conversion deck
 -------------------
 

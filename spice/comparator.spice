@@ -15,20 +15,22 @@ xck2  clk_b  clk  vss   vss   sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=
 *------------------------------------------------------------------------------
 * 8 um2 each holds the offset where this pair works alone, near 1.1 V.
 * W/L of 8 keeps it in moderate inversion for gain.
-xn1  nd_p  inp  ntail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
-xn2  nd_n  inn  ntail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xn1  nd_p  inp  ntail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=1.16  as=2.32  pd=8.58  ps=17.16  nf=2
+xn2  nd_n  inn  ntail  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=1  ad=1.16  as=2.32  pd=8.58  ps=17.16  nf=2
 
-* long tail limits the current, so the pair keeps its gain at high inputs
-xn3  ntail  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Long tail limits the current, so the pair keeps its gain at high inputs.
+* 1.5 um wide for decisions near mid-range at ss, where the tail alone sets
+* how fast nd_p and nd_n fall.
+xn3  ntail  clk  nstop  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=2  ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * precharge
-xn4  nd_p   clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xn5  nd_n   clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xn4  nd_p   clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xn5  nd_n   clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * The common source is held at vdda in reset, so the input devices sit off
 * in depletion at every input level. This keeps their gate capacitance low
 * and flat, and leaves no charge from one decision to the next.
-xn6  ntail  clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xn6  ntail  clk  vdda  vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 *------------------------------------------------------------------------------
 * PMOS input stage
@@ -44,7 +46,7 @@ xp2  pd_n  inn  ptail  vdda  sky130_fd_pr__pfet_01v8_lvt  w=12  l=2.5  ad=3.48  
 * decisions near mid-range fast enough at ss.
 * 0.3 um long, so the switch limits the current at ff, where the stage's
 * gain near 0 V would otherwise leave xp8 and xp9 as the main offset
-xp3  ptail     clk_b  tail_cap  vdda  sky130_fd_pr__pfet_01v8  w=2  l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xp3  ptail     clk_b  pstop     vdda  sky130_fd_pr__pfet_01v8  w=2  l=0.3  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xp4  tail_cap  clk    vdda      vdda  sky130_fd_pr__pfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xc1  tail_cap  vss  sky130_fd_pr__cap_mim_m3_1  w=12  l=12
 
@@ -65,18 +67,18 @@ xp9  nd_n  pd_p  vss  vss  sky130_fd_pr__nfet_01v8  w=3  l=1  ad=0.87  as=0.87  
 * Stacked inputs: the first stage outputs feed the latch through PMOS in
 * series with its pull-ups, so no current flows once it has decided. lvt
 * devices turn on after a short fall of nd_p and nd_n, for speed at ss.
-xl1  src_p  nd_p  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xl2  src_n  nd_n  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xl1  src_p  nd_p  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl2  src_n  nd_n  vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * cross-coupled pair, 0.25 um long to halve the pull-up mismatch
-xl3  lat_p  lat_n  src_p  vdda  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xl4  lat_n  lat_p  src_n  vdda  sky130_fd_pr__pfet_01v8  w=2  l=0.25  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xl5  lat_p  lat_n  vss    vss   sky130_fd_pr__nfet_01v8  w=1  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xl6  lat_n  lat_p  vss    vss   sky130_fd_pr__nfet_01v8  w=1  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xl3  lat_p  lat_n  src_p  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.25  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xl4  lat_n  lat_p  src_n  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.25  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xl5  lat_p  lat_n  vss    vss   sky130_fd_pr__nfet_01v8  w=0.5  l=0.25  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xl6  lat_n  lat_p  vss    vss   sky130_fd_pr__nfet_01v8  w=0.5  l=0.25  ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * reset
-xl7  lat_p  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
-xl8  lat_n  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xl7  lat_p  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xl8  lat_n  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 *------------------------------------------------------------------------------
 * Output latch and buffer
@@ -95,5 +97,21 @@ xs8  q_b    q      vss    vss   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145
 * output buffer, one flop D input and its wire
 xo1  out  q_b  vdda  vdda  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xo2  out  q_b  vss   vss   sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+*------------------------------------------------------------------------------
+* Early stop
+*------------------------------------------------------------------------------
+* Once a latch node has risen, both stages are cut from their tails, so the
+* losing side of nd_p and nd_n and the tail capacitor stop discharging and
+* are not recharged in full at the next reset.
+xd1  undecided  lat_p      mid_d     vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xd2  mid_d      lat_n      vdda      vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xd3  undecided  lat_p      vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xd4  undecided  lat_n      vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xd5  decided    undecided  vdda      vdda  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xd6  decided    undecided  vss       vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
+xd7  nstop      undecided  vss       vss   sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
+xd8  pstop      decided    tail_cap  vdda  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58  ps=4.58
 
 .ends comparator
