@@ -23,8 +23,8 @@ Attempt 1 (lighter nodes and a wider NMOS tail) met the decision time but
 drew 14.98 uW. Attempt 2 added an early stop of both stages and met both
 figures, 6.09 ns at ss and 6.00 ns at the crossing, and 11.79 uW at tt,
 with every block row and the converter at ff clean. It is the comparator
-now kept. Attempt 3, a smaller tail capacitor on top of attempt 2, is
-unfinished.
+now kept. Attempt 3, a smaller tail capacitor on top of attempt 2, failed
+on the offset at ff near 0 V (22.5 mV).
 
 The commands behind the figures are listed in the table below. Each
 ``signoff sim`` run was made on the worktree with the attempt's netlist in
@@ -464,13 +464,38 @@ comparator now kept.
 Attempt 2 leaves 0.21 uW of margin on the power budget, so attempt 3
 drew the tail capacitor 10 um square (about 205 fF) instead of 12 um, and
 the PMOS stage's reset devices xp5, xp6 and xp7, which load clk_b, 0.42 um
-wide instead of 1 um. The attempt is unfinished: its kick bench, converter
-and power runs were not made. Its energy at tt was 519, 530 and 415 fJ a
+wide instead of 1 um. Its kick bench, converter and power runs were not made. Its energy at tt was 519, 530 and 415 fJ a
 decision at vcm 0.05, 0.6 and 1.1 V, 41, 36 and 14 fJ below attempt 2. In
 the reduced decision deck it decided in 5.96 ns at ss_low_rc and 0.6 V,
 4.90 ns at 0.05 V and 6.03 ns at ss and 0.6 V.
 
-Its offset run had not finished when this record was made.
+The offset of attempt 3 is listed in the table below (mV, 3 sigma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm 0.05 V
+     - vcm 0.6 V
+     - vcm 1.1 V
+   * - tt
+     - 7.67
+     - 10.96
+     - 10.96
+   * - ss
+     - 7.73
+     - 11.11
+     - 12.00
+   * - ff
+     - 22.51
+     - 10.79
+     - 12.16
+
+At ff and vcm 0.05 V the offset reached 22.5 mV, over the specification's
+15 mV, with two of the 20 samples outside it. The smaller capacitor gives
+the PMOS pair, which alone decides near 0 V, less charge before it stops,
+as in the planted fault of a 4 um capacitor. Attempt 3 failed on the offset
+and was not run further.
 
 8. What the attempts leave
 ==========================
