@@ -19,6 +19,10 @@ typical supply and temperature. Each block's shortest bench runs once at
 each crossing, outside CI, from a configuration that includes the sign-off
 configuration and adds only these corners. VREF is 1.2 V at every corner.
 
+The figures of sections 2 to 5 were made before the comparator's early
+stop and the array's column-ordered thermometer, and were not run again
+with them, except the comparator's decision at ss_low_rc in section 4.
+
 The corners are listed in the table below. The ss corner is the sign-off
 corner itself, run again under the same command for comparison.
 
@@ -275,6 +279,12 @@ inversion at ss, and low capacitors leave the PMOS stage's tail capacitor a
 third less charge, so the stage adds little there. The case stands in the
 pending list. The designs of the offset attempts decided faster there
 (6.17 ns at most), but none of them was kept.
+
+The figures above are those of the comparator before its early stop. The
+comparator now kept decides there in 6.00 ns, within the budget, by
+``signoff sim benches/crossings.toml comparator_kick --corner
+ss,ss_low_rc`` (document *kerbstep comparator power and speed attempts*,
+section 6). The ff_cold rows of this section were not run again with it.
 
 5. Ramp array and whole converter
 =================================

@@ -118,7 +118,28 @@ ready      0         High from the third edge after release while idle,
 5. Characteristics
 ==================
 
-RESULTS
+Every figure in this section comes from run F, the sign-off run of
+``.ci/run`` on a clean clone with an empty HOME, which ran ``signoff run``
+on signoff/kerbstep.toml and signoff/ramp_array.toml at the tt (1.8 V,
+25 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C)
+corners with VREF at 1.2 V. Each figure is the worst at its corner over the
+mismatch samples and common modes of its row. A blank cell is a corner that
+the row does not run. The flow's rows time the slow and fast Liberty
+corners in one run, listed under tt. The specification's rows are listed in
+the table below, generated from the run's values by
+scripts/datasheet_results.py.
+
+.. include:: datasheet_results.rst
+
+INL, a stretch row, misses its limit and stands in the pending list
+(section 6). The ramp-node parasitic, a row of the design's own, misses its
+118 fF budget by 15 fF at ss after three drawings of the array's wiring.
+The design's own rows, from the same run, are listed in the table below.
+
+.. include:: datasheet_project_rows.rst
+
+The plots of sections 6, 7 and 10 were drawn by ``make ramp-hist`` and
+``make plots`` on the design of run F.
 
 6. Linearity
 ============
@@ -166,7 +187,26 @@ through the transitions into codes 1 and 255. The plots below come from
 
 .. image:: linearity.png
 
-LINEARITY_FIGURES
+The linearity of the five mismatch samples at each corner in run F is
+listed in the table below, each figure the worst of the five.
+
+======  ===========  =============  ===========  ======================
+Corner  DNL, LSB     Missing codes  INL, LSB     Sample of the worst INL
+======  ===========  =============  ===========  ======================
+tt      0.066        0              0.625        4
+ss      0.066        0              0.70         4
+ff      0.068        0              0.68         1
+======  ===========  =============  ===========  ======================
+
+DNL stays near 1/16 LSB, the step of the sweep, in every sample, because the
+code width is set by the units' own weights and the comparator's offset
+moves slowly across the range. INL misses the specification's 0.5 LSB
+stretch limit in four of the fifteen samples. It follows the comparator's
+offset against common mode, because the ramp meets the hold node near the
+input level, so the offset's change across the range, where the PMOS and
+NMOS pairs hand over, bows the transfer. In sample 4 at tt the offset read
+3.42 mV at 0.05 V, 0.49 mV at 0.6 V and 2.05 mV at 1.1 V, a bow of
+about 0.65 LSB, and the INL read 0.625 LSB.
 
 7. Settling and wake-up
 =======================
@@ -175,8 +215,8 @@ The plot below shows the ramp on the extracted array at the typical corner
 around a coarse row step (240 to 256 units), the 31-unit step-back and a
 fine step, with the strobe 10 ns after each edge and a band of 0.25 LSB
 about the settled value (``make plots``, bench ramp_step_plot of
-benches/array_plots.toml). The steps settle to 0.25 LSB in 3.51 ns, 2.59 ns
-and 2.40 ns from their unit lines' edges.
+benches/array_plots.toml). The steps settle to 0.25 LSB in 3.32 ns, 2.37 ns
+and 2.32 ns from their unit lines' edges.
 
 .. image:: ramp_step.png
 
@@ -192,7 +232,35 @@ at e22 and done comes at e48 with code 127, the input's own bin.
 8. Power
 ========
 
-POWER
+The supply power at the typical corner, 1 MS/s and a full-scale input
+(the second of two frames back to back, bench power, whole converter with
+the extracted array) is listed in the table below. The figures come from
+run F.
+
+=================================  ==========  ==========================
+Supply                             Power       Budget
+=================================  ==========  ==========================
+vdda, comparator and sampler       11.79 uW    12 uW comparator, 2 uW
+                                               sampler and reset drivers
+vref, ramp array                   4.57 uW     4 uW
+Analog and reference, in all       16.36 uW    40 uW (specification)
+=================================  ==========  ==========================
+
+Nearly all of vdda is the comparator, which stops both of its stages once
+its latch has decided and makes 29 decisions in a full-scale frame
+(document *kerbstep comparator power and speed attempts*). The array draws
+from VREF the charge of its units, their bottom plates and the coupling
+between lanes that rise at different steps (document *kerbstep ramp array
+VREF power attempts*). The figure of merit is 64 fJ a conversion step,
+16.36 uW over 2^8 steps at 1 MS/s, taken with the nominal 8 bits because
+no SNDR is measured.
+
+The logic supply is not a row of the specification. In the power bench
+the controller runs through d_cosim and draws no current, so the 7.26 uW
+that the bench reads on vddd are the kit buffers of the clocks and the
+XSPICE bridges, not the routed controller. In power-down the macro draws
+the figure of the row powerdown_current in section 5, with the routed
+controller as kit-cell transistors.
 
 9. Noise
 ========
@@ -224,7 +292,7 @@ The array and its driver row are drawn by layout/ramp_array.tcl in Magic
 from the kit's device generators: 16 by 16 units at a pitch of 10.6 um by
 3.6 um in a ring of dummy units, one metal 4 strap over each column joined
 in a bus beyond the north dummies, and each unit's bottom plate on its own
-lane under a metal 3 VSS shield down to its inverter in the driver row.
+lane under a metal 3 VSS shield down to its inverter in the driver row. The units of each column in rows 0 to 14, with one unit of column 15, form one row of the thermometer and array row 15 is the last, so the lanes that share a column gap rise at the same coarse step and draw no charge from each other.
 The VREF decoupling (25 pF of MOS capacitors) sits under the unit lines and
 reaches the drivers through metal resistors, so that the capacitance-only
 extraction keeps the rail between them. The array is 189.6 um by 108.6 um.
@@ -238,4 +306,55 @@ sky130hd (``make flow``) on a 154 um square die at 30 % utilisation.
 11. Verification
 ================
 
-VERIFICATION
+The converter is signed off by ``signoff run`` on two configurations,
+each run by ``.ci/run`` at the tt, ss and ff corners of the specification.
+signoff/kerbstep.toml holds every row of the specification and the
+project's own rows, with the drawn array as its capacitance-only
+extraction, and signoff/ramp_array.toml holds the drawn array alone with
+DRC, LVS, extraction and its settling row. The benches are listed in the
+table below.
+
+======================  ======================================================
+Bench                   What it runs
+======================  ======================================================
+comparator_offset       The comparator alone, 20 mismatch samples at three
+                        common modes
+comparator_kick         Kick residual and decision time at 0.1 LSB
+ramp_step               Coarse step, step-back and fine step on the array
+sampler                 On-resistance, acquisition, pedestal and droop
+unit_map                Every unit line to its unit in the whole converter
+conversion              Whole converter, cosimulated controller: endpoints,
+                        wake-up frames and fixed inputs
+fast_conversion         Whole converter at 100 MHz
+power, powerdown        Supply currents of the whole converter; powerdown
+                        runs the routed controller as kit-cell transistors
+linearity               Block runs at the corner and seed, then the model
+                        over a sweep at 1/16 LSB
+model_check             Fixed inputs on the transistors and in the model
+logic_bench             The controller's RTL around the model, self-checking
+logic_reset             The controller's RTL in Icarus, four-state, after
+                        reset with pd and start in each state
+flow                    The controller through the stock OpenROAD flow
+======================  ======================================================
+
+Five faults, each a slip that a designer could make, are planted by
+patches that sign-off applies to a copy of the project, and each must fail
+the row listed in the table below.
+
+===============================  ===========================================  ======================
+Patch                            Slip                                         Caught by
+===============================  ===========================================  ======================
+sampler_wide_switch              Sampler switch drawn wide in lvt             sampler_pedestal
+unit_row_bit_order               Unit lines mirrored within each row          unit_map
+step_back_one_row_short          Coarse trip steps back one row only          logic_bench
+comparator_small_tail_cap        PMOS stage's tail capacitor drawn small      missing_codes_nominal
+array_top_plate_open             One unit's top-plate link left out           LVS
+===============================  ===========================================  ======================
+
+Run F ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the
+converter, whose only failing item was the ramp-node parasitic, in the
+pending list. Every planted fault was caught by its row. The model check
+matched the transistors' codes at every corner with nominal devices, and
+within one code in the mismatch samples (ss, sample 1). The figures that
+remain open, each with its best figure and its reason, are those of
+signoff/pending, which CI prints.

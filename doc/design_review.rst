@@ -15,7 +15,7 @@ concrete failing case, and the plan was changed. A second review later added
 the cases C1 to C3, and a review of the first cut and of the plan for the
 drawn array and the model added R1 to R9. No limit of the specification was
 eased. The table gives each fault, its severity, the fix and the test or run
-that covers it. Run E is the sign-off run of .ci/run recorded in the README.
+that covers it. Run F is the sign-off run of .ci/run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +32,10 @@ that covers it. Run E is the sign-off run of .ci/run recorded in the README.
        current, so no bench could see it.
      - high
      - Row and unit thermometers (32 flops) with one a21oi decode gate a
-       unit. The powerdown deck runs the Yosys netlist as kit-cell
-       transistors and sums vdda, vddd and vref with the clock stopped.
-     - Row powerdown_current, bench powerdown.
+       unit. The powerdown deck runs the controller's routed netlist as
+       kit-cell transistors and sums vdda, vddd and vref with the clock
+       stopped and running.
+     - Row powerdown_current, bench powerdown (1.37 uA at ff in run F).
    * - DR2
      - ngspice's Verilator shim sets port bits with an int shift, so a
        269-bit output port reads wrong bits or does not compile; an input

@@ -77,7 +77,7 @@ The array is drawn by `layout/ramp_array.tcl` from the kit's device
 generators: 16 by 16 units at a pitch of 10.6 um by 3.6 um in a ring of dummy
 units, one metal 4 strap over each column joined in a bus beyond the north
 dummies, and each unit's bottom plate on its own lane under a metal 3 VSS
-shield down to its inverter in the driver row. The VREF decoupling (25 pF of
+shield down to its inverter in the driver row. The units of each column in rows 0 to 14, with one unit of column 15, form one row of the thermometer and array row 15 is the last, so the lanes that share a column gap rise at the same coarse step and draw no charge from each other. The VREF decoupling (25 pF of
 MOS capacitors) sits under the unit lines and reaches the drivers through
 metal resistors drawn with the kit's marker, so that the extraction keeps the
 rail between them (design notes, section 2). The macro is 189.6 um by
@@ -95,137 +95,118 @@ cells, as kit-cell transistors.
 
 ## 2. Results
 
-The table gives each row of the specification with its limit and the figure
-of run D, the sign-off run of `.ci/run` on a clean clone of commit ab39b1f
-with an empty HOME (`signoff run` on `signoff/kerbstep.toml` and
-`signoff/ramp_array.toml`, corners tt, ss and ff). Results are the worst
-over the corners that each row names. The array is the capacitance-only
-extraction of the drawn layout in every row that simulates it; the other
-blocks are schematics with junction areas and estimated wire loads, and the
-behavioural model is not built yet. The crossings of the specification's
-ranges are recorded in `doc/crossings.rst`.
+The datasheet, `doc/datasheet.rst`, gives every row of the specification
+with its limit and its figure at each corner, where the figure comes from,
+and the run that made it (section 5), with the linearity plots, the power
+split and the noise estimates. Run F is the sign-off run of `.ci/run` on a
+clean clone of commit 0b9ccdb with an empty HOME (`signoff run` on
+`signoff/kerbstep.toml` and `signoff/ramp_array.toml`, corners tt, ss and
+ff). The commits after it change only documents, plots, the pending list
+and the banner line that `scripts/datasheet_results.py` writes. The table
+below gives the worst figure over the corners of the main rows in run F.
 
-| Row | Limit | Result | Worst at | Source | Run |
-|---|---|---|---|---|---|
-| Comparator offset, 3 sigma, 20 samples (vcm 0.05, 0.6, 1.1 V) | 15 mV | 12.4 mV | ff, vcm 0.05 V | schematic | D |
-| Ramp step settling to 0.25 LSB | 8 ns | 4.72 ns | ss | extracted array alone (`ramp_array.toml`) | D |
-| DNL, missing codes, INL (stretch) | 0.5 LSB, 0, 0.5 LSB | not measured | | model not built | pending |
-| Wake-up, mid-scale (p = 127.5) | 1 LSB | 0 LSB | every corner | extracted array | D |
-| Wake-up, below a row boundary (p = 143.75) | 1 LSB | 0 LSB | every corner | extracted array | D |
-| Power-down current, vdda + vddd + vref, larger of clock stopped and running | 5 uA | 0.58 uA (0.57 uA running) | ff | extracted array, controller in kit cells | D |
-| Analog and reference power at 1 MS/s | 40 uW | 21.9 uW | tt | extracted array | D |
-| Whole converter at fixed inputs, tt | 1 LSB | 0 LSB | tt | extracted array | D |
-| Whole converter at fixed inputs, every corner | 1 LSB | 0.28 LSB | ff, p = 249.7 | extracted array | D |
-| Model agreement, logic bench, reset test, flow | | not measured | | not built | pending |
-| 2 MS/s from 100 MHz (stretch) | 1 LSB | 0 LSB | tt | extracted array | D |
+| Row | Limit | Run F, worst | Worst at | Source |
+|---|---|---|---|---|
+| Comparator offset, 3 sigma, 20 samples at vcm 0.05, 0.6, 1.1 V | 15 mV | 12.3 mV | ff, vcm 1.1 V | schematic |
+| Ramp step settling to 0.25 LSB | 8 ns | 4.45 ns | ss | extracted array |
+| DNL, 5 mismatch samples | 0.5 LSB | 0.068 LSB | ff | model |
+| Missing codes, 5 mismatch samples | 0 | 0 | every corner | model |
+| INL, 5 mismatch samples (stretch) | 0.5 LSB | 0.70 LSB (missed, pending) | ss, sample 4 | model |
+| Wake-up, mid-scale and below a row boundary | 1 LSB | 0 LSB | every corner | extracted array |
+| Power-down current, vdda + vddd + vref, clock stopped or running | 5 uA | 1.37 uA | ff | extracted array, routed controller |
+| Analog and reference power at 1 MS/s | 40 uW | 16.4 uW | tt | extracted array |
+| Whole converter at fixed inputs, every corner | 1 LSB | 0.005 LSB | tt | extracted array |
+| Model against transistors, nominal and one mismatch sample | 1 LSB | 0 and 1 LSB | ss, sample 1 | model and extracted array |
+| Logic bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | RTL and model |
+| Routed controller: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, +0.30 ns, +0.14 ns | slow and fast corners | OpenROAD flow |
+| 2 MS/s from 100 MHz (stretch) | 1 LSB | 0 LSB | tt | extracted array |
 
-The drawn array's own configuration ended SIGNOFF PASS in run D: DRC clean
-in Magic's full rules and the kit's KLayout deck, LVS matched, and the
-settling row met on the extracted array (3.51, 4.72 and 2.93 ns at tt, ss
-and ff). The converter's configuration ended SIGNOFF OPEN, with only the
-rows of `signoff/pending` open. The project's own rows, from the same run,
-are listed in the table below.
-
-| Row | Limit | Result | Worst at |
-|---|---|---|---|
-| Sampler on-resistance, vin 0 V to 1.2 V | 12 kOhm | 2.71 kOhm | ss |
-| Sampler acquisition error after 12 cycles | 0.25 LSB | 0.0006 LSB | ff |
-| Sampler pedestal spread | 0.1 LSB | 0.024 LSB | ff |
-| Hold droop with the input stepped full scale | 0.5 LSB | 0.0018 LSB | ff |
-| Ramp settling to 0.05 LSB | 8 ns | 5.53 ns | ss |
-| Ramp error at the strobe | 0.05 LSB | 0.0010 LSB | ff |
-| Ramp-node parasitic | 118 fF | 133.1 fF (missed, pending) | ss |
-| Voltage-dependent part of the ramp-node parasitic | 12 fF | 5.9 fF | ss |
-| Unit capacitance to the ramp against the mean | 1 % | 0.29 % | ff |
-| INL of the unit capacitances alone | 0.25 LSB | 0.013 LSB | ff |
-| Kick residual a decision | 0.01 LSB | 0.00008 LSB | ff, vcm 1.1 V |
-| Comparator decision at 0.1 LSB overdrive | 6.5 ns | 6.28 ns | ss, vcm 0.6 V |
-| Unit lines miswired, and not reached | 0 | 0 and 0 | tt |
-| Code changes during and after power-down | 0 | 0 | every corner |
-| Comparator output to next clock edge | at least 3.5 ns | 4.18 ns | ss |
-
-The converter's own endpoints in run D were a transition into code 1 at
-4.07 mV (tt), 4.25 mV (ss) and 4.37 mV (ff), and an LSB of 4.453 mV,
-4.483 mV and 4.422 mV (gain 0.950, 0.956 and 0.943 of VREF). The worst
-fixed input, 0.28 LSB outside its bin, lies near the top of the range at
-ff, where ngspice's default tolerance moves codes by up to half an LSB
-(design notes, section 1.5). The analog supply draws 15.7 uW at tt, most of
-it in the comparator, and VREF 6.2 uW, over the plan's 12 uW and 4 uW
-budgets. The comparator's offset misses its 10 mV design target at ff near
-0 V (12.4 mV) and at vcm 1.1 V (10.4 to 11.6 mV), inside the
-specification's 15 mV.
-
-The rows marked pending, and the figures of the plan not met, are listed
-with their reasons in `signoff/pending`, which CI prints.
+The converter's configuration ended SIGNOFF OPEN and the drawn array's
+SIGNOFF PASS in run F, and all five planted faults were caught. The only failing
+item of the converter's configuration is the ramp-node parasitic, a row of
+the design's own (132.8 fF at ss against 118 fF), and INL, a stretch row,
+is printed as missed. Every open item is listed with its reason and best
+figure in `signoff/pending`, which CI prints. Run D, on commit ab39b1f
+before the model, the comparator's early stop and the array's
+column-ordered thermometer, is the run that the design notes and the
+attempts documents compare against. The crossings of the
+specification's ranges are recorded in `doc/crossings.rst`.
 
 ## 3. Set-up
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-Verilator (d_cosim), Yosys with read_slang, OpenROAD and OpenSTA with the
-stock OpenROAD flow in `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 PDK
-in `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that what failed is on the pending list.
+Verilator (d_cosim), Icarus Verilog, Yosys with read_slang, OpenROAD and
+OpenSTA with the stock OpenROAD flow in `$FLOW_HOME`, Magic, Netgen and
+KLayout, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the
+pending list. Python needs pytest and matplotlib.
 
-From a fresh clone, two commands:
+The make targets are listed in the table below.
 
-    make sim CORNER=tt     # builds the controller and the layout, and runs the whole converter
-    make test              # tests of the project's measurement code
+| Target | What it does |
+|---|---|
+| `make sim CORNER=tt` | Builds the controller, the model and the layout, and runs the whole converter's conversion deck at the corner |
+| `make corners` | The converter's sign-off, `signoff run signoff/kerbstep.toml` |
+| `make layout drc lvs pex` | Draws the array into `build/layout/ramp_array.gds` and runs signoff's DRC, LVS and extraction on it |
+| `make model-check CORNER=ss` | Converts the model check's fixed inputs on the transistors and in the model at the corner |
+| `make ramp-hist` | Draws the model's transfer curve, code histogram, DNL and INL at tt into `doc/transfer.png` and `doc/linearity.png` |
+| `make flow` | Takes the controller through the stock OpenROAD flow on sky130hd into `build/flow/` and prints its violations and slacks |
+| `make plots` | Draws the layout, ramp step and wake-up plots of the datasheet |
+| `make test` | Tests of the project's measurement code |
 
-`make corners` runs the converter's sign-off (`signoff run
-signoff/kerbstep.toml`). `make layout` draws the array into
-`build/layout/ramp_array.gds`; `make drc`, `make lvs` and `make pex` run
-signoff's own checks on it (`signoff run signoff/ramp_array.toml --only
-drc` or `lvs`, and `signoff extract`), and `make plots` draws
-`doc/ramp_array_layout.png`. `make flow` takes the controller through the
-stock OpenROAD flow on sky130hd into `build/flow/` and prints its violations,
-its slacks at 20 ns at the slow and fast corners and at 10 ns at tt; `make
-all` runs it too, for the powerdown deck's netlist. `make model-check
-CORNER=ss` and `make ramp-hist` exist and exit non-zero, naming the pending
-row, until their parts are built. CI (`.ci/run`) installs pytest, builds everything from
-source, runs the tests, starts `signoff run` on both configurations in
+`make all` builds the cosimulated controller, the synthesised and routed
+netlists (the powerdown deck runs the routed one), the model, the logic
+bench and the layout. CI (`.ci/run`) installs pytest and matplotlib, runs
+`make all` and the tests, starts `signoff run` on both configurations in
 `signoff/` side by side (the array's on two cores), and prints
-`signoff/pending`. `benches/crossings.toml` adds the crossing corners to the
-converter's configuration for runs outside CI.
+`signoff/pending`. `benches/crossings.toml` adds the crossing corners to
+the converter's configuration for runs outside CI.
 
 ## 4. Simulation cost
 
 The whole-converter decks run every frame of a corner in one transient that
 pauses after each frame to read the code and set the next input. A frame
 costs 40 to 55 s of CPU on the extracted array, most of it in the twenty or
-so time points around each clock edge, and a run took up to 1.4 times as
-long beside seven others as alone. The
-conversion deck places each endpoint from the ramp minus the hold node at
-its deciding strobe and closes it in one to three more trials, and its
-locate and wake-up frames are its fixed inputs, so it runs 9 to 11 frames
-(design notes, section 1.5).
+so time points around each clock edge. The conversion deck places each
+endpoint from the ramp minus the hold node at its deciding strobe and
+closes it in one to three more trials, and its locate and wake-up frames
+are its fixed inputs, so it runs 9 to 11 frames (design notes, section
+1.5).
 
-The table below gives the CPU seconds of each bench in run D, summed over
-its runs and with its longest run, each run on one core with up to eight
-beside it.
+The table below gives the seconds of each bench in run F, summed over its
+runs and with its longest run, each run on one core with up to eight beside
+it. The seconds are wall time from a run's first file to its last, which
+on a core of its own is close to its CPU time.
 
 | Bench | Runs | CPU s in all | Longest run, s |
 |---|---|---|---|
-| conversion (tt, ss, ff) | 3 | 1451 | 593 (ff, 11 frames) |
-| fast_conversion | 1 | 415 | 415 |
-| powerdown | 1 | 383 | 383 |
-| unit_map | 1 | 303 | 303 |
-| comparator_kick | 9 | 1283 | 157 |
-| comparator_offset | 180 | 784 | 8 |
-| ramp_step (converter configuration) | 3 | 126 | 45 |
-| ramp_step (array configuration) | 3 | 132 | 48 |
-| power | 1 | 88 | 88 |
-| sampler | 3 | 16 | 6 |
-| unit_weights | 3 | under 1 | under 1 |
-| Planted faults, converter (sampler at 3 corners, unit map) | 2 | about 300 wall | |
-| DRC, LVS, extraction and the layout fault | | 24 wall | |
+| conversion (tt, ss, ff) | 3 | 4182 | 1511 (ss) |
+| model_check (3 nominal, 6 with a mismatch sample) | 9 | 9693 | 1241 (ss) |
+| comparator_kick | 9 | 3771 | 491 |
+| linearity (5 samples a corner, and the nominal run of the fault row) | 16 | 3428 | 256 |
+| comparator_offset | 180 | 2004 | 19 |
+| powerdown | 1 | 1493 | 1493 |
+| fast_conversion | 1 | 1384 | 1384 |
+| unit_map | 1 | 1012 | 1012 |
+| flow | 1 | 456 | 456 |
+| power | 1 | 327 | 327 |
+| ramp_step (converter configuration) | 3 | 256 | 90 |
+| ramp_step (array configuration) | 3 | 282 | 102 |
+| sampler | 3 | 25 | 9 |
+| logic_reset, logic_bench, unit_weights | 5 | 12 | 10 |
+| Planted faults, converter (4) | 4 | about 607 wall | 603 (unit map) |
+| DRC, LVS, extraction and the layout fault | | 65 wall | |
 
-Run D took 22.5 minutes of wall time on 8 cores (89 CPU minutes): the
-converter's rows 17.1 minutes and its planted faults 5.0 minutes after
-them, while the array's configuration ended in about 2 minutes beside it.
-The longest deck, conversion at ff, took 425 s of CPU (7.1 minutes of wall
-time) when run alone on the same clone with `signoff sim
-signoff/kerbstep.toml conversion --corner ff`, against 593 s in run D.
+Run F took 79 minutes of wall time on 8 cores (4761 s): the converter's
+rows 62 minutes and its planted faults 10 minutes after them, while the
+array's configuration ended in about 5 minutes beside it. That is well over
+the 30 minutes that CI aims at, and it is listed in `signoff/pending`. The
+same decks ran about twice as long as in run D (conversion at ff 1401 s
+against 593 s), with the same circuits but for the comparator's early stop,
+which took 8 % longer than the comparator before it in one comparator_kick
+run side by side. The model check's nine transistor runs, a whole-converter
+deck each, are the largest share.
 
 ## 5. Files
 
@@ -242,9 +223,10 @@ The files are listed in the table below.
 | `spice/liberty_timing.spice` | Bridge delays and edges by Liberty corner (generated by `scripts/liberty_timing.py`) |
 | `layout/ramp_array.tcl` | Magic script that draws the array and its driver row |
 | `rtl/` | Controller, clock gate and d_cosim wrapper |
-| `benches/` | ngspice testbenches and the crossing configuration |
+| `model/` | Behavioural model of the converter and its testbench |
+| `benches/` | ngspice testbenches, the model's block decks, the logic bench, the reset test and the crossing and plot configurations |
 | `flow/` | OpenROAD flow settings, timing constraints and report steps of the controller |
-| `scripts/` | Generators, synthesis, the flow script and its figures, the conversion figures, the unit weights and the layout plot |
+| `scripts/` | Generators, synthesis, the flow script and its figures, the model's parameters, linearity and model check, the conversion figures, the unit weights, the plots and the datasheet's table |
 | `signoff/` | Sign-off configurations, locked limits and pending list |
 | `tests/` | Tests of the measurement code, test cases and planted faults |
-| `doc/` | Design review, design notes, crossings, comparator offset and power attempts, and the layout plot (generated by `make plots`) |
+| `doc/` | Datasheet, design review, design notes, crossings, the attempts on the comparator's offset and power, the array's VREF power and the unit-line timing, and the plots (generated by `make plots` and `make ramp-hist`) |
