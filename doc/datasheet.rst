@@ -119,8 +119,9 @@ ready      0         High from the third edge after release while idle,
 ==================
 
 Every figure in this section comes from run F, the sign-off run of
-``.ci/run`` on a clean clone with an empty HOME, which ran ``signoff run``
-on signoff/kerbstep.toml and signoff/ramp_array.toml at the tt (1.8 V,
+``.ci/run`` on a clean clone of commit 0b9ccdb with an empty HOME, which
+ran ``signoff run`` on signoff/kerbstep.toml and signoff/ramp_array.toml
+at the tt (1.8 V,
 25 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C)
 corners with VREF at 1.2 V. Each figure is the worst at its corner over the
 mismatch samples and common modes of its row. A blank cell is a corner that
