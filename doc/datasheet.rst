@@ -121,9 +121,8 @@ ready      0         High from the third edge after release while idle,
 Every figure in this section comes from run F, the sign-off run of
 ``.ci/run`` on a clean clone of commit 0b9ccdb with an empty HOME, which
 ran ``signoff run`` on signoff/kerbstep.toml and signoff/ramp_array.toml
-at the tt (1.8 V,
-25 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 105 C, low R and C)
-corners with VREF at 1.2 V. Each figure is the worst at its corner over the
+at the tt (1.8 V, 25 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V,
+105 C, low R and C) corners with VREF at 1.2 V. Each figure is the worst at its corner over the
 mismatch samples and common modes of its row. A blank cell is a corner that
 the row does not run. The flow's rows time the slow and fast Liberty
 corners in one run, listed under tt. The specification's rows are listed in
