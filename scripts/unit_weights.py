@@ -56,28 +56,39 @@ def microns(text):
     return number * 1e6 if number < 1e-3 else number
 
 
-def weights(netlist_text, density, width_bias):
-    """Capacitance of each unit to the ramp, in unit order, from a flat netlist."""
-    mims, couplings = {}, {}
+def capacitances(netlist_text, density, width_bias):
+    """(net, net, farads, is_mim) for every capacitor and MIM of a flat netlist."""
+    found = []
     for line in re.sub(r"\n\+", " ", netlist_text).splitlines():
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
-        nodes = [node.lower() for node in words[1:3]]
-        if RAMP not in nodes or len(set(nodes)) != 2:
-            continue
-        other = nodes[1] if nodes[0] == RAMP else nodes[0]
         kind = words[0][0].lower()
+        nodes = [node.lower() for node in words[1:3]]
         if kind == "x" and MIM in [word.lower() for word in words]:
             sizes = {key.lower(): number for key, number in re.findall(r"(?i)\b([wl])\s*=\s*(\S+)", line)}
             if {"w", "l"} - set(sizes):
                 raise WeightError(f"a MIM without w and l: {line.strip()[:80]!r}")
             area = (microns(sizes["w"]) + width_bias * 1e6) * (microns(sizes["l"]) + width_bias * 1e6)
-            mims.setdefault(other, []).append(density * area)
+            found.append((nodes[0], nodes[1], density * area, True))
         elif kind == "c":
             if len(words) < 4:
                 raise WeightError(f"a capacitor without a value: {line.strip()[:80]!r}")
-            couplings[other] = couplings.get(other, 0.0) + value(words[3])
+            found.append((nodes[0], nodes[1], value(words[3]), False))
+    return found
+
+
+def weights(netlist_text, density, width_bias):
+    """Capacitance of each unit to the ramp, in unit order, from a flat netlist."""
+    mims, couplings = {}, {}
+    for first, second, farads, is_mim in capacitances(netlist_text, density, width_bias):
+        if RAMP not in (first, second) or first == second:
+            continue
+        other = second if first == RAMP else first
+        if is_mim:
+            mims.setdefault(other, []).append(farads)
+        else:
+            couplings[other] = couplings.get(other, 0.0) + farads
 
     result = []
     for index in range(UNITS):

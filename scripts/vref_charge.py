@@ -94,24 +94,10 @@ def kind_of(first, second, is_mim):
 
 def capacitors(netlist_text, density, width_bias):
     """(net, net, farads, kind) for every extracted capacitor and MIM."""
-    result = []
-    for line in re.sub(r"\n\+", " ", netlist_text).splitlines():
-        words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        kind = words[0][0].lower()
-        first, second = (net.lower() for net in words[1:3])
-        if first == second:
-            continue
-        if kind == "c":
-            farads = unit_weights.value(words[3])
-            result.append((first, second, farads, kind_of(first, second, False)))
-        elif kind == "x" and unit_weights.MIM in [word.lower() for word in words]:
-            sizes = {key.lower(): size for key, size in re.findall(r"(?i)\b([wl])\s*=\s*(\S+)", line)}
-            area = ((unit_weights.microns(sizes["w"]) + width_bias * 1e6)
-                    * (unit_weights.microns(sizes["l"]) + width_bias * 1e6))
-            result.append((first, second, density * area, kind_of(first, second, True)))
-    return result
+    return [(first, second, farads, kind_of(first, second, is_mim))
+            for first, second, farads, is_mim
+            in unit_weights.capacitances(netlist_text, density, width_bias)
+            if first != second]
 
 
 # ------------------------------------------------------------------------------
