@@ -101,8 +101,11 @@ and the run that made it (section 5), with the linearity plots, the power
 split and the noise estimates. Run F is the sign-off run of `.ci/run` on a
 clean clone of commit 0b9ccdb with an empty HOME (`signoff run` on
 `signoff/kerbstep.toml` and `signoff/ramp_array.toml`, corners tt, ss and
-ff). The commits after it change only documents, plots, the pending list
-and the banner line that `scripts/datasheet_results.py` writes. The table
+ff). The commits after it change documents, plots, the pending list, the
+banner line that `scripts/datasheet_results.py` writes, and the parser that
+`scripts/unit_weights.py` shares with `scripts/vref_charge.py`, which gives
+the same 256 unit weights on run F's extracted array; the full run was not
+repeated on them. The table
 below gives the worst figure over the corners of the main rows in run F.
 
 | Row | Limit | Run F, worst | Worst at | Source |
